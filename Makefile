@@ -1,0 +1,34 @@
+# naicap build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+PYTHON ?= python3
+
+.PHONY: all netlist test signoff typical clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# Netlist one leaf cell as a subcircuit.
+# xschem can exit 0 without writing a netlist, so the result is checked.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@grep -qi '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# Run the channel at the typical corner.
+typical: netlist
+	signoff sim signoff/naicap.toml channel --corner tt
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/naicap.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,116 @@
+naicap charge amplifier loop stability
+* The charge amplifier of naicap_ca is rebuilt here with the probes between the
+* OTA outputs and the rest of the loop; the low-pass and the chopper load it.
+
+vdd vdd 0 {vdd}
+ibias vdd ibias 1u
+vvcm vcm0 0 dc {vcm} ac 0
+rvcm vcm0 vcm 1k
+vcar car0 0 {vcm}
+rcar car0 car 1k
+vcarb carb0 0 {vcm}
+rcarb carb0 carb 1k
+vphi1 phi1 0 {vdd}
+vphi2 phi2 0 0
+vrst rst 0 0
+vg4 g4 0 0
+vg3 g3 0 {vdd}
+vg2 g2 0 {vdd}
+vg1 g1 0 {vdd}
+vg0 g0 0 {vdd}
+vlow low 0 0
+
+* sensor and parasitic capacitance
+c1 car inp 1p
+c2 car inn 1p
+cp1 inp 0 1p
+cp2 inn 0 1p
+
+* charge amplifier with probes at the OTA outputs
+xbias ibias ib_ota ib_dcfbp ib_dcfbn ib_lpf vdd 0 naicap_bias
+xota vdd 0 inp inn ap an vcm ib_ota naicap_ota
+vip ap outp dc 0 ac 0
+iip 0 outp dc 0 ac 0
+vin an outn dc 0 ac 0
+iin 0 outn dc 0 ac 0
+xcf inp inn outp outn vcm g4 g3 g2 g1 g0 vdd 0 naicap_cfarray
+xfbp inp outn rst ib_dcfbp vdd 0 naicap_dcfb
+xfbn inn outp rst ib_dcfbn vdd 0 naicap_dcfb
+xinj inp inn carb vcm low low low low low vdd 0 naicap_inject
+cwinp inp 0 10f
+cwinn inn 0 10f
+cwoutp outp 0 25f
+cwoutn outn 0 25f
+
+* chopper and low-pass as the load
+xdem outp outn dmp dmn phi1 phi2 vdd 0 naicap_demod
+xlpf dmp dmn lop lon ib_lpf vdd 0 naicap_lpf
+cwdmp dmp 0 10f
+cwdmn dmn 0 10f
+cl1 lop 0 2p
+cl2 lon 0 2p
+
+.control
+op
+let vs = v(vdd)
+set vsup = "$&vs"
+repeat 2
+  * differential loop: voltage injection, then current injection
+  alter vip acmag=1
+  alter vin acmag=1
+  alter @vin[acphase]=180
+  alter iip acmag=0
+  alter iin acmag=0
+  ac dec 20 1k 1g
+  let tvd = -(v(ap) - v(an)) / (v(outp) - v(outn))
+  set vplot = $curplot
+  alter vip acmag=0
+  alter vin acmag=0
+  alter iip acmag=1
+  alter iin acmag=1
+  alter @iin[acphase]=180
+  ac dec 20 1k 1g
+  let idm = (i(vip) - i(vin)) / 2
+  let tid = -idm / (1 + idm)
+  let td = ({$vplot}.tvd * tid - 1) / ({$vplot}.tvd + tid + 2)
+  let tddb = db(td)
+  let tdph = cph(td) * 180 / pi
+  meas ac fud when tddb=0 fall=1
+  meas ac phd find tdph at=$&fud
+  let pmd = 180 + phd
+  let a0d = tddb[0]
+  let fum = fud / 1e6
+
+  * a loop that does not regulate at low frequency has no margin at all
+  if real(td[0]) < 1
+    let pmd = -180
+  end
+  echo "pm_diff_deg = $&pmd"
+  echo "loop_gain_db = $&a0d"
+  echo "unity_gain_mhz = $&fum"
+
+  * common-mode loop: the CMFB senses the OTA outputs inside the cell, so
+  * the probes cannot open it; VCM is driven instead, and with the reference
+  * and the sense at one comparator the loop gain is H / (1 - H)
+  alter iip acmag=0
+  alter iin acmag=0
+  alter vvcm acmag=1
+  ac dec 20 1k 1g
+  let hcm = (v(ap) + v(an)) / (2 * v(vcm))
+  let tc = hcm / (1 - hcm)
+  let tcdb = db(tc)
+  let tcph = cph(tc) * 180 / pi
+  meas ac fuc when tcdb=0 fall=1
+  meas ac phc find tcph at=$&fuc
+  let pmc = 180 + phc
+  if real(tc[0]) < 1
+    let pmc = -180
+  end
+  echo "pm_cm_deg = $&pmc"
+  alter vvcm acmag=0
+
+  * again at the largest feedback capacitor
+  alter vg4 dc=$vsup
+end
+.endc
+.end

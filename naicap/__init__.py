@@ -1,0 +1,1 @@
+"""naicap trim and measurements."""
