@@ -3,15 +3,18 @@ naicap charge amplifier phase and high-pass corner
 .include spice/naicap.spice
 .include benches/naicap_tb.spice
 
-* PHI1 held high so the low-pass loads the amplifier; 0.3 V ac carrier, 10 fF
+* reset open, PHI1 held high so the low-pass loads the amplifier,
+* 0.3 V ac carrier and 10 fF of imbalance
 vdd vdd 0 {vdd}
-x1 vdd outp outn car inp inn naicap_tb dc=10 p1lo={vdd} acar=0.3
+x1 vdd outp outn car inp inn naicap_tb dc=10 rsthi=0 p1lo={vdd} swing=0 acar=0.3
+
+* the reset is open, so the operating point needs a start near its answer
+.nodeset v(inp)=0.75 v(inn)=0.75 v(x1.xdut.cap)=0.75 v(x1.xdut.can)=0.75
 
 .control
 op
 let dinp = (v(inp) - v(x1.xdut.can)) * 1e3
 let dinn = (v(inn) - v(x1.xdut.cap)) * 1e3
-let dmax = abs(dinp) > abs(dinn) ? abs(dinp) : abs(dinn)
 echo "v_in_out_p_mv = $&dinp"
 echo "v_in_out_n_mv = $&dinn"
 

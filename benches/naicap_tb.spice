@@ -5,17 +5,18 @@
 * ports so that a bench can add sensor elements of its own.
 .subckt naicap_tb VDD OUTP OUTN CAR INP INN
 + params: g4=0 g3=1 g2=1 g1=1 g0=1 os=0 o3=0 o2=0 o1=0 o0=0
-+ dc=0 trst=20u p1lo=0 acar=0
++ dc=0 trst=20u rsthi=1 p1lo=0 swing=1 acar=0
 
 * supply, bias current and reference
 ibias VDD ibias 1u
 vvcm vcm0 0 {vcm}
 rvcm vcm0 vcm 1k
 
-* carrier and its inverse through 1 kohm, 10 ns edges, 100 kHz
-vcar car0 0 pulse({vcm-vcar/2} {vcm+vcar/2} 0 10n 10n 4.99u 10u) ac {acar}
+* carrier and its inverse through 1 kohm, 10 ns edges, 100 kHz; swing=0
+* leaves them at their mean for small-signal runs
+vcar car0 0 pulse({vcm-swing*vcar/2} {vcm+swing*vcar/2} 0 10n 10n 4.99u 10u) ac {acar}
 rcar car0 CAR 1k
-vcarb carb0 0 pulse({vcm+vcar/2} {vcm-vcar/2} 0 10n 10n 4.99u 10u) ac {acar} 180
+vcarb carb0 0 pulse({vcm+swing*vcar/2} {vcm-swing*vcar/2} 0 10n 10n 4.99u 10u) ac {acar} 180
 rcarb carb0 carb 1k
 
 * chopper phases: 1 us blank after each carrier edge, and each phase
@@ -25,8 +26,8 @@ rphi1 phi10 phi1 1k
 vphi2 phi20 0 pulse(0 {vdd} 6u 10n 10n 3.93u 10u)
 rphi2 phi20 phi2 1k
 
-* reset, released after trst
-vrst rst0 0 pulse({vdd} 0 {trst} 10n 10n 1 2)
+* reset from the start (rsthi=1), released after trst
+vrst rst0 0 pulse({vdd*rsthi} 0 {trst} 10n 10n 1 2)
 rrst rst0 rst 1k
 
 * trim codes as logic levels through 1 kohm

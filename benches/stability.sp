@@ -50,6 +50,9 @@ cwdmn dmn 0 10f
 cl1 lop 0 2p
 cl2 lon 0 2p
 
+* the reset is open, so the operating point needs a start near its answer
+.nodeset v(inp)=0.75 v(inn)=0.75 v(outp)=0.75 v(outn)=0.75 v(ap)=0.75 v(an)=0.75
+
 .control
 op
 let vs = v(vdd)
@@ -75,14 +78,22 @@ repeat 2
   let td = ({$vplot}.tvd * tid - 1) / ({$vplot}.tvd + tid + 2)
   let tddb = db(td)
   let tdph = cph(td) * 180 / pi
+  let fud = 0
+  let phd = 0
   meas ac fud when tddb=0 fall=1
   meas ac phd find tdph at=$&fud
-  let pmd = 180 + phd
+  meas ac phd100 find tdph at=100k
+  let pmd = 180 + phd - 360 * ceil(phd / 360)
+
+  * a loop with no unity-gain crossing regulates nothing
+  if fud = 0
+    let pmd = -180
+  end
   let a0d = tddb[0]
   let fum = fud / 1e6
 
-  * a loop that does not regulate at low frequency has no margin at all
-  if real(td[0]) < 1
+  * a loop whose sign is inverted leads instead of lagging at 100 kHz
+  if phd100 - 360 * floor((phd100 + 180) / 360) > 0
     let pmd = -180
   end
   echo "pm_diff_deg = $&pmd"
@@ -100,10 +111,16 @@ repeat 2
   let tc = hcm / (1 - hcm)
   let tcdb = db(tc)
   let tcph = cph(tc) * 180 / pi
+  let fuc = 0
+  let phc = 0
   meas ac fuc when tcdb=0 fall=1
   meas ac phc find tcph at=$&fuc
-  let pmc = 180 + phc
-  if real(tc[0]) < 1
+  meas ac phc100 find tcph at=100k
+  let pmc = 180 + phc - 360 * ceil(phc / 360)
+  if fuc = 0
+    let pmc = -180
+  end
+  if phc100 - 360 * floor((phc100 + 180) / 360) > 0
     let pmc = -180
   end
   echo "pm_cm_deg = $&pmc"

@@ -8,9 +8,11 @@ naicap start-up from a supply ramp with 25 fF of imbalance
 vdd vdd 0 pwl(0 0 20u {vdd})
 vref vref 0 {vdd}
 x1 vdd outp outn car inp inn naicap_tb dc=25 trst=50u
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(vref)
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 let vs = v(vref)
 set vsup = "$&vs"

@@ -152,7 +152,7 @@ class Simulator:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
-        self.jobs = jobs or int(os.environ.get("NAICAP_JOBS", "2"))
+        self.jobs = jobs or int(os.environ.get("NAICAP_JOBS", "1"))
         self.count = 0
         write_spiceinit(self.folder)
 
