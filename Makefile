@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 PYTHON ?= python3
 
-.PHONY: all netlist test signoff typical clean
+.PHONY: all netlist test signoff typical report plots creep clean
 
 all: netlist
 
@@ -29,6 +29,20 @@ test: netlist
 
 signoff: netlist
 	signoff run signoff/naicap.toml
+
+# Copy the last sign-off's table into the documents; RUN names the run.
+RUN ?= the last signoff run
+report:
+	$(PYTHON) -m naicap.report "$(RUN)" README.md doc/datasheet.md
+
+# Datasheet plots from the last sign-off's run folders.
+plots:
+	$(PYTHON) -m naicap.plots
+
+# Long run: full-scale imbalance for 4 ms at the typical corner, for the
+# creep of the input common mode. Its result is recorded in the design review.
+creep: netlist
+	signoff sim benches/long.toml creep --corner tt
 
 clean:
 	rm -rf build

@@ -3,15 +3,22 @@ naicap charge amplifier phase and high-pass corner
 .include spice/naicap.spice
 .include benches/naicap_tb.spice
 
-* reset open, PHI1 held high so the low-pass loads the amplifier,
+* PHI1 held high so the low-pass loads the amplifier,
 * 0.3 V ac carrier and 10 fF of imbalance
 vdd vdd 0 {vdd}
-x1 vdd outp outn car inp inn naicap_tb dc=10 rsthi=0 p1lo={vdd} swing=0 acar=0.3
+x1 vdd outp outn car inp inn naicap_tb dc=10 p1lo={vdd} swing=0 acar=0.3
 
-* the reset is open, so the operating point needs a start near its answer
+* start near the working point, away from the latched one
 .nodeset v(inp)=0.75 v(inn)=0.75 v(x1.xdut.cap)=0.75 v(x1.xdut.can)=0.75
 
 .control
+* Solve with the reset closed, then open it. With the reset open the summing
+* nodes also have a latched solution (outputs at VDD, feedback cut off), and
+* gmin stepping lands there at fast_hot and -20 C. The looser tolerance lets
+* Newton stay at the working point; the small-signal runs are linear.
+option reltol=1e-2
+op
+alter @v.x1.vrst[pulse] = [ 0 0 20u 10n 10n 1 2 ]
 op
 let dinp = (v(inp) - v(x1.xdut.can)) * 1e3
 let dinn = (v(inn) - v(x1.xdut.cap)) * 1e3

@@ -12,7 +12,7 @@ vcarb carb0 0 {vcm}
 rcarb carb0 carb 1k
 vphi1 phi1 0 {vdd}
 vphi2 phi2 0 0
-vrst rst 0 0
+vrst rst 0 {vdd}
 vg4 g4 0 0
 vg3 g3 0 {vdd}
 vg2 g2 0 {vdd}
@@ -50,13 +50,18 @@ cwdmn dmn 0 10f
 cl1 lop 0 2p
 cl2 lon 0 2p
 
-* the reset is open, so the operating point needs a start near its answer
+* start near the working point, away from the latched one
 .nodeset v(inp)=0.75 v(inn)=0.75 v(outp)=0.75 v(outn)=0.75 v(ap)=0.75 v(an)=0.75
 
 .control
+* Solve with the reset closed, then open it: with the reset open the summing
+* nodes also have a latched solution that gmin stepping can land on.
+option reltol=1e-2
 op
 let vs = v(vdd)
 set vsup = "$&vs"
+alter vrst dc=0
+op
 repeat 2
   * differential loop: voltage injection, then current injection
   alter vip acmag=1

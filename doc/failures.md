@@ -27,3 +27,23 @@ Each entry is a failure met while designing the channel, with its cause and the 
 **f0 8.7 kHz and Q 0.665.** rhigh's own distributed capacitance (about 160 fF per resistor) and the 0.98 follower gain were missing from the hand design. The capacitors were rescaled and C1/C2 raised from 2 to 2.33.
 
 **Gain lost at the end of each phase.** With each phase ending exactly at the carrier edge, the switches opened about 5 ns into the falling clock while the charge amplifier's output was already moving, and 0.5 to 0.9 % of the gain was lost. The bench phases now fall 50 ns ahead of each carrier edge.
+
+## dc feedback, arrays and bias (naicap_dcfb, naicap_cfarray, naicap_bias)
+
+**dc feedback gate lagging the output.** The first pseudo-resistor, 16 units of 0.5/2 µm, put about 60 fF on the shared gate node. On falling output edges the 6 nA replica sink slewed that node slowly, so it lagged by up to 100 mV, and the gate area coupled OUT into IN like 2.4 fF of extra feedback. The channel lost 3.6 % of its gain with 0.6 % nonlinearity, and a 200 fF bootstrap capacitor did not help. Narrow units (six 0.15/2 µm in series, 14 in the replica) cut the gate area about ten times, and the loss fell to 0.9 % with 0.11 to 0.17 % nonlinearity.
+
+**dc feedback mirror ratio 5:1 instead of 10:1.** A plain NMOS diode at 50 nA sat at only 35 mV at fast_hot, where this NMOS has a low threshold, and short-channel effects at the 0.45 V output did the rest. Self-cascoded mirror pairs fixed it.
+
+**Bias outputs 16 to 22 % high.** The NMOS mirror's two sides sat at 0.3 V and 0.6 V of drain voltage. The same self-cascode brought every output within 3.3 %.
+
+**Feedback switch of 64 kΩ at slow_cold.** At ss and −20 °C the NMOS cannot pass 0.6 V (about 850 kΩ), so the PMOS carries it. A 3 µm PMOS gives 21.5 kΩ.
+
+## Benches
+
+**Sensor imbalance as a behavioural charge.** The first fixture modelled the imbalance as a B-source current ddt(ΔC·V). The channel's output then moved by 5 to 20 % with the integration method and tolerance (54.9 mV with gear at reltol 1e-4, 52.5 mV at 1e-3, 64.8 mV with trapezoidal), because the source's charge was not conserved. With plain capacitors all three agree within 0.05 % (48.2 mV at tt for 25 fF), so the fixture now uses capacitors, and a run that steps the imbalance switches 12.5 fF capacitors in and out.
+
+**Operating point with the reset open at −20 °C.** The small-signal benches failed to find an operating point at −20 °C, or found one with 150 mV to 1 V across the dc feedback when gmin was changed, while the carrier sat at its static 0.45/1.05 V levels. With the carrier at its mean of 0.75 V, the operating point converges at every corner. The fixture's `swing=0` does this for the ac and noise benches.
+
+**Common-mode loop that could not be opened.** The CMFB senses the OTA's outputs inside the cell, so an injection at the cell's pins sees a loop gain of about −46 dB and no crossing. The stability bench drives VCM instead and takes T = H/(1 − H).
+
+**Slow whole-channel runs.** A 400 µs channel run took 90 s with a 20 ns step limit and gear at reltol 1e-4. A 200 ns limit and reltol 1e-3 gave the same output within 0.05 % in 21 s for 300 µs, and the output is settled to 0.03 % at 250 µs, so the channel runs now last 300 µs.

@@ -1,0 +1,73 @@
+# naicap datasheet
+
+naicap reads a capacitive MEMS accelerometer. The sensor's common electrode is driven by a 100 kHz carrier, and the channel gives a differential dc output of 2 mV/fF of C1 − C2 over ±50 fF. It runs from one 1.08 to 1.32 V supply at about 28 µA and is meant to stay on while the microcontroller sleeps.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | single supply |
+| INP, INN | analog in | 0.75 V dc | sensor electrodes C1 and C2 |
+| CARB | analog in | 0.45/1.05 V square | inverted carrier, for the common-mode and offset injection |
+| VCM | analog in | 0.75 V | reference for the output common mode, gates only |
+| IBIAS | analog in | 1 µA into the pin | bias current |
+| PHI1, PHI2 | digital in | VDD swing | chopper phases |
+| GAIN4 to GAIN0 | digital in | VDD swing | Cf = 118.3 fF + 2.15 fF × GAIN |
+| OSIGN, OFS3 to OFS0 | digital in | VDD swing | OFS units of 2.3 fF, injected on INN (OSIGN = 0) or INP (OSIGN = 1) |
+| RST | digital in | VDD swing | closes a switch across each Cf |
+| OUTP, OUTN | analog out | 0.37 to 0.47 V common mode | OUTP − OUTN = 2 mV/fF × (C1 − C2) |
+
+## Conditions of the figures
+
+| Condition | Value |
+|---|---|
+| Corners | tt (1.2 V, 27 °C), slow_cold (ss, 1.08 V, −20 °C, MIM +10 %, rhigh +25 %), fast_hot (ff, 1.32 V, 85 °C, MIM −10 %, rhigh −25 %) |
+| Sensor | C1 = 1 pF + ΔC/2 and C2 = 1 pF − ΔC/2 to the carrier, 1 pF to ground at each input |
+| Carrier | CAR and CARB at 0.75 V ± 0.3 V, 100 kHz, through 1 kΩ with 10 ns edges |
+| Phases | PHI1 high from 1 µs after the carrier's rising edge until 50 ns before its falling edge, PHI2 likewise in the low half, through 1 kΩ |
+| References | VCM 0.75 V through 1 kΩ, 1 µA into IBIAS |
+| Codes and RST | logic levels through 1 kΩ, RST high until 20 µs |
+| Load | 2 pF on each output |
+
+The phases must fall before the carrier edge. Switches that open during the edge lose 0.5 to 0.9 % of the gain.
+
+## Performance
+
+<!-- results: written by python3 -m naicap.report from a sign-off run -->
+<!-- end of results -->
+
+Noise is an estimate from `.noise` on the charge amplifier held in one chopper phase, because ngspice has no periodic noise analysis and its devices are silent in transient. It is the differential output noise density at 100 kHz divided by the amplifier's own sensitivity in the same bench (0.3 V ac carrier, 10 fF).
+
+## Operation
+
+### Power-up
+
+RST must be high while the supply ramps and for a few carrier periods after it. With only the subthreshold feedback as a dc path, the summing nodes would start near 0 V and the outputs would stay at VDD for milliseconds. With RST released 50 µs after the start of a 20 µs ramp, the output settles within 1 mV in the time that the start-up bench reports.
+
+### Trim
+
+The trim runs at 1.2 V and 27 °C with the die's own sensor, and the codes are then held over supply and temperature.
+
+1. The channel is run at GAIN = 15 with the sensor at rest, with a 20 fF step, and with OFS = 8 on INN. The step gives the sensitivity, and the OFS run gives the offset LSB in fF, so the nominal MIM value is never assumed.
+2. Because the sensitivity goes as 1/Cf with Cf = (55 + GAIN) units, GAIN is predicted from the mid-code sensitivity. The predicted code and its nearer neighbour are measured, and the trim predicts again from the better one and measures that code too if it is new. The code nearest 2 mV/fF is kept.
+3. OSIGN and OFS cancel the zero reading in measured LSBs and are corrected once by what is left at the chosen gain. A code beyond 15 (offset) or outside 0 to 31 (gain) is clamped and reported.
+
+A trim takes 7 runs of 300 µs, or 9 where the gain bends with the code.
+
+## Blocks
+
+| Cell | Design | Current |
+|---|---|---|
+| naicap_ota | NMOS pair 40/0.35 µm at 7 µA per side with cascodes gated by VDD, PMOS folding sources, 1 µA output branches, CMFB of two NMOS pairs against VCM steering 1.5 µA of each folding current | 20.6 to 21.4 µA |
+| naicap_dcfb | per side six 0.15/2 µm PMOS in series from OUT to IN, gates from a 14-unit replica on OUT carrying about 5 nA, reset transmission gate | 5 to 6 nA from the OTA output |
+| naicap_cfarray | per side 55 fixed and 16, 8, 4, 2, 1 switched units of 1.14 × 1.15 µm, switches on the output side only | switching only |
+| naicap_inject | Ccm of 25.775 µm square (1 pF), offset units of 1.185 µm square (2.296 fF), select logic and transmission gates to CARB or VCM | switching only |
+| naicap_demod | four transmission gates (PMOS 2/0.13, NMOS 1/0.13 µm), two clock inverters a phase | below 0.04 µA |
+| naicap_lpf | per side R1 = R2 = 5.05 MΩ rhigh, C1 = 4.12 pF and C2 = 1.76 pF cap_cmim, NMOS follower 4/8 µm in an isolbox with body and well on its source, 2 µA cascoded sink | 4.0 µA |
+| naicap_bias | self-cascoded NMOS reference, PMOS outputs of 50 nA units: 1 µA to the OTA, 0.5 µA to the low-pass, 50 nA to each dc feedback | 3.1 µA with IBIAS |
+
+The dc feedback conducts unevenly in its two directions, because its gate follows OUT. With the full-scale ±52 mV square wave at the amplifier output, V(IN) − V(OUT) settles at −28 to −35 mV, so the input common mode drops by that much at full scale.
+
+## Open items
+
+The rows, cells and faults in `signoff/pending` are not done yet. The OTA's open-loop gain is 64.5 dB at slow_cold and 85 °C, below the plan's 72 dB, because the two top PMOS devices have only 0.27 V there. The held sensitivity at that point is in the table above.
