@@ -49,7 +49,7 @@ Cases from the review of the plan
      - CI time rested on an unmeasured run time.
      - serious
      - Trim, mismatch and linearity runs drive the codes and RST from the bench, start from an operating point with RST closed, and run 300 µs.
-     - one whole-channel run of 300 µs, and the wall time of the whole sign-off in the CI log (see below).
+     - In the sign-off run of commit ccd7592, a whole-channel run of 300 µs at slow_cold took 16 to 17 s (the trim of slow_cold at 85 °C and 1.08 V, 7 runs in 122 s, with eight points sharing the 8 cores), one trim point 200 to 320 s, and the whole sign-off 1524 s. CI prints its wall time.
    * - R7
      - 15 units of 2.2 fF cover less than 30 fF plus the circuit's own offset at the low MIM corner.
      - minor
@@ -101,17 +101,17 @@ The changes made while building the first channel (separate dc feedback currents
    * - C1
      - The OTA's open-loop gain is 64.5 dB at slow_cold and 85 °C (50 dB at the ends of its output range), so by hand the loop-gain drift from the trim point is 1.0 to 1.9 % and the sensitivity budget adds up to 2.8 to 3.7 %.
      - serious
-     - None yet. The trim bench shows the held sensitivity within the limit there (1.989 mV/fF at 1.08 V and 2.003 mV/fF at 1.32 V, slow_cold at 85 °C), because the drift is smaller than the hand estimate. The gain shortfall stays an open item of the OTA.
+     - None yet. In the sign-off run of commit ccd7592 the trim bench holds the sensitivity within the limit there (1.989 mV/fF at 1.08 V and 2.003 mV/fF at 1.32 V, slow_cold at 85 °C), because the drift is smaller than the hand estimate. The gain shortfall stays an open item of the OTA.
      - trim bench at slow_cold, 85 °C, both supplies.
    * - C2
      - The dc feedback's uneven conduction pulls the input common mode down with a time constant of about 1 to 2 ms, so a full-scale reading creeps after 300 µs and the trim calibrates an unsettled state.
      - minor
-     - None yet. A 4 ms run at tt with 50 fF reads 96.33 mV at 0.3 ms and 96.95 mV at 4 ms (+0.64 %), while the input common mode moves from 0.739 V to 0.724 V. An odd-symmetric pseudo-resistor, its gate referred to the mean of IN and OUT, would remove the shift.
+     - None yet. ``make creep`` (a 4 ms run at tt with 50 fF, on the cells of commit ccd7592) reads 96.33 mV at 0.3 ms and 96.95 mV at 4 ms (+0.64 %), while the input common mode moves by −15.7 mV, from 0.739 V to 0.724 V. An odd-symmetric pseudo-resistor, its gate referred to the mean of IN and OUT, would remove the shift.
      - ``make creep`` (benches/creep.sp, outside CI).
    * - C3
      - The trim takes more than the plan's 8 runs a point: 7 to 9 for the trim, one for the second sensor imbalance and four held runs, 12 in all.
      - minor
-     - The runs last 300 µs (21 to 25 s each), and the measured CI time is recorded instead of the plan's estimate.
+     - The runs last 300 µs, and the measured sign-off time (1524 s) is recorded instead of the plan's estimate.
      - wall time of the sign-off in the CI log.
    * - C4
      - Start-up relies on RST being high during the supply ramp. If RSTN is released early, each summing node charges at 60 pA and the outputs sit at VDD for about 40 ms.

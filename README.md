@@ -20,6 +20,31 @@ The charge amplifier's feedback capacitor (Cf = 118.3 fF + 2.15 fF × GAIN) sets
 ## Results
 
 <!-- results: written by python3 -m naicap.report from a sign-off run -->
+From the sign-off run of commit ccd7592 (signoff run signoff/naicap.toml in a clean clone, SIGNOFF OPEN, 2026-12-19), on the schematic netlists.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| whole channel on transistors at mid trim codes, typical corner | at least 1.8, at most 2.2 | 1.9285 | mV/fF | tt | 1.9285 | 1.9285 | met on the schematic |
+| whole channel on transistors at mid trim codes, inside the gain trim range | at least 1.6, at most 2.4 | 1.8209 | mV/fF | slow_cold | 1.8209 | 2.0469 | met on the schematic |
+| sensitivity after trim at 1.2 V and 27 C, codes held over supply and temperature | at least 1.94, at most 2.06 | 1.9812 | mV/fF | tt temp=85 vdd=1.08 | 1.9812 | 2.0081 | met on the schematic |
+| residual offset after trim, sensor imbalance up to 30 fF either way | at most 2 | 0.9116 | fF | slow_cold temp=-20 vdd=1.32 | 7.3636e-05 | 0.9116 | met on the schematic |
+| residual offset after trim in the mismatch run | at most 2 | 1.1045 | fF | tt temp=-20 vdd=1.32 sample 6 | 0.23312 | 1.1045 | met on the schematic |
+| nonlinearity over five static steps after trim, full scale 50 fF | at most 0.5 | 0.36496 | % FS | slow_cold temp=-20 | 0.097738 | 0.36496 | met on the schematic |
+| charge amplifier phase shift at the carrier fundamental | at most 5 | 1.0447 | deg | slow_cold temp=85 | 0.049428 | 1.0447 | met on the schematic |
+| high-pass corner of the subthreshold dc feedback at 85 C | at most 8.7 | 2.6301 | kHz | fast_hot temp=85 | 1.9862 | 2.6301 | met on the schematic |
+| input-referred noise at the carrier, an estimate from .noise | at most 1 | 0.29963 | aF/rtHz | slow_cold temp=85 | 0.20493 | 0.29963 | met on the schematic |
+| input-referred noise at the carrier, stretch | at most 0.5 | 0.29963 | aF/rtHz | slow_cold temp=85 | 0.20493 | 0.29963 | met on the schematic (stretch) |
+| supply current in operation, typical corner | at most 60 | 27.711 | uA | tt | 27.711 | 27.711 | met on the schematic |
+| power in operation, typical corner | at most 75 | 33.253 | uW | tt | 33.253 | 33.253 | met on the schematic |
+| phase margin of the charge amplifier's differential loop | at least 60 | 78.989 | deg | slow_cold temp=-20 | 78.989 | 84.109 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 45 | 52.458 | deg | fast_hot temp=-20 | 52.458 | 60.246 | met on the schematic |
+| power-up to output within 1 mV of its final value | at most 1000 | 210 | us | slow_cold | 120 | 210 | met on the schematic |
+| real-number model against the transistors on sensitivity | at most 2 |  | % |  |  |  | not measured |
+| self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured |
+| unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| router violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 <!-- end of results -->
 
 Every figure comes from ngspice on the schematic netlists of the leaf cells (xschem, netlisted by the Makefile) and the SPICE levels above them. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model is not written yet. The rows that are still open are listed in `signoff/pending`.
@@ -38,7 +63,7 @@ Run the tests that CI runs:
 make test
 ```
 
-CI (`.ci/run`) installs the Python packages, netlists the cells, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. A whole sign-off takes about 45 minutes on 8 cores.
+CI (`.ci/run`) installs the Python packages, netlists the cells, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. In the run named above, the sign-off took 1524 s on 8 cores, most of it in the 44 trim points (12 runs of 300 µs each).
 
 ## Requirements
 

@@ -1,6 +1,6 @@
 # naicap datasheet
 
-naicap reads a capacitive MEMS accelerometer. The sensor's common electrode is driven by a 100 kHz carrier, and the channel gives a differential dc output of 2 mV/fF of C1 − C2 over ±50 fF. It runs from one 1.08 to 1.32 V supply at about 28 µA and is meant to stay on while the microcontroller sleeps.
+naicap reads a capacitive MEMS accelerometer. The sensor's common electrode is driven by a 100 kHz carrier, and the channel gives a differential dc output of 2 mV/fF of C1 − C2 over ±50 fF. It runs from one 1.08 to 1.32 V supply at 27.7 µA (tt, bias current included) and is meant to stay on while the microcontroller sleeps.
 
 ## Pins
 
@@ -34,6 +34,31 @@ The phases must fall before the carrier edge. Switches that open during the edge
 ## Performance
 
 <!-- results: written by python3 -m naicap.report from a sign-off run -->
+From the sign-off run of commit ccd7592 (signoff run signoff/naicap.toml in a clean clone, SIGNOFF OPEN, 2026-12-19), on the schematic netlists.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| whole channel on transistors at mid trim codes, typical corner | at least 1.8, at most 2.2 | 1.9285 | mV/fF | tt | 1.9285 | 1.9285 | met on the schematic |
+| whole channel on transistors at mid trim codes, inside the gain trim range | at least 1.6, at most 2.4 | 1.8209 | mV/fF | slow_cold | 1.8209 | 2.0469 | met on the schematic |
+| sensitivity after trim at 1.2 V and 27 C, codes held over supply and temperature | at least 1.94, at most 2.06 | 1.9812 | mV/fF | tt temp=85 vdd=1.08 | 1.9812 | 2.0081 | met on the schematic |
+| residual offset after trim, sensor imbalance up to 30 fF either way | at most 2 | 0.9116 | fF | slow_cold temp=-20 vdd=1.32 | 7.3636e-05 | 0.9116 | met on the schematic |
+| residual offset after trim in the mismatch run | at most 2 | 1.1045 | fF | tt temp=-20 vdd=1.32 sample 6 | 0.23312 | 1.1045 | met on the schematic |
+| nonlinearity over five static steps after trim, full scale 50 fF | at most 0.5 | 0.36496 | % FS | slow_cold temp=-20 | 0.097738 | 0.36496 | met on the schematic |
+| charge amplifier phase shift at the carrier fundamental | at most 5 | 1.0447 | deg | slow_cold temp=85 | 0.049428 | 1.0447 | met on the schematic |
+| high-pass corner of the subthreshold dc feedback at 85 C | at most 8.7 | 2.6301 | kHz | fast_hot temp=85 | 1.9862 | 2.6301 | met on the schematic |
+| input-referred noise at the carrier, an estimate from .noise | at most 1 | 0.29963 | aF/rtHz | slow_cold temp=85 | 0.20493 | 0.29963 | met on the schematic |
+| input-referred noise at the carrier, stretch | at most 0.5 | 0.29963 | aF/rtHz | slow_cold temp=85 | 0.20493 | 0.29963 | met on the schematic (stretch) |
+| supply current in operation, typical corner | at most 60 | 27.711 | uA | tt | 27.711 | 27.711 | met on the schematic |
+| power in operation, typical corner | at most 75 | 33.253 | uW | tt | 33.253 | 33.253 | met on the schematic |
+| phase margin of the charge amplifier's differential loop | at least 60 | 78.989 | deg | slow_cold temp=-20 | 78.989 | 84.109 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 45 | 52.458 | deg | fast_hot temp=-20 | 52.458 | 60.246 | met on the schematic |
+| power-up to output within 1 mV of its final value | at most 1000 | 210 | us | slow_cold | 120 | 210 | met on the schematic |
+| real-number model against the transistors on sensitivity | at most 2 |  | % |  |  |  | not measured |
+| self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured |
+| unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| router violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 <!-- end of results -->
 
 Noise is an estimate from `.noise` on the charge amplifier held in one chopper phase, because ngspice has no periodic noise analysis and its devices are silent in transient. It is the differential output noise density at 100 kHz divided by the amplifier's own sensitivity in the same bench (0.3 V ac carrier, 10 fF).
@@ -66,8 +91,20 @@ A trim takes 7 runs of 300 µs, or 9 where the gain bends with the code.
 | naicap_lpf | per side R1 = R2 = 5.05 MΩ rhigh, C1 = 4.12 pF and C2 = 1.76 pF cap_cmim, NMOS follower 4/8 µm in an isolbox with body and well on its source, 2 µA cascoded sink | 4.0 µA |
 | naicap_bias | self-cascoded NMOS reference, PMOS outputs of 50 nA units: 1 µA to the OTA, 0.5 µA to the low-pass, 50 nA to each dc feedback | 3.1 µA with IBIAS |
 
+The currents in this table, and the other block figures below, come from the block benches (`benches/ota.sp`, `dcfb.sp`, `cfarray.sp`, `bias.sp`, `demod.sp`, `lpf.sp`) run with `signoff sim` at the three corners and at −20 and 85 °C while the cells were designed. They are not part of the sign-off run.
+
 The dc feedback conducts unevenly in its two directions, because its gate follows OUT. With the full-scale ±52 mV square wave at the amplifier output, V(IN) − V(OUT) settles at −28 to −35 mV, so the input common mode drops by that much at full scale.
+
+## Plots
+
+The plots are written by `make plots` (`naicap/plots.py`) from the waveforms of the sign-off run named in the performance table.
+
+![Sensitivity after trim at every corner, supply and temperature point and mismatch sample](trimmed.png)
+
+![Channel output through the five static steps of the linearity bench, tt at 85 °C](staircase.png)
+
+![Start-up from a supply ramp against a start from the operating point, tt](startup.png)
 
 ## Open items
 
-The rows, cells and faults in `signoff/pending` are not done yet. The OTA's open-loop gain is 64.5 dB at slow_cold and 85 °C, below the plan's 72 dB, because the two top PMOS devices have only 0.27 V there. The held sensitivity at that point is in the table above.
+The rows, cells and faults in `signoff/pending` are not done yet. Because of the uneven conduction above, a full-scale reading creeps upward for a few milliseconds after the 300 µs that the benches use (`make creep`, recorded in the design review). The OTA's open-loop gain is 64.5 dB at slow_cold and 85 °C, below the plan's 72 dB, because the two top PMOS devices have only 0.27 V there. The held sensitivity at that point is in the table above.
