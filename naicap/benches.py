@@ -6,7 +6,6 @@ import time
 from pathlib import Path
 
 from naicap import measure, spice, trim
-from naicap.trim import Codes
 
 TRIM_VDD = 1.2
 TRIM_TEMP = 27

@@ -11,7 +11,6 @@ from naicap import measure
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = ["spice/naicap_ca.spice", "spice/naicap.spice", "benches/naicap_tb.spice"]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-PERIOD = 10e-6
 
 
 class SpiceError(RuntimeError):

@@ -15,7 +15,7 @@ naicap is an always-on readout channel for a capacitive MEMS accelerometer, buil
              IBIAS 1 uA -> naicap_bias -> OTA, dc feedback, low-pass     VCM 0.75 V -> CMFB
 ```
 
-The charge amplifier's feedback capacitor (Cf = 118.3 fF + 2.15 fF × GAIN) sets the gain, and MOSFETs in deep subthreshold across it, biased by a replica from the bias current, hold its dc point with a high-pass corner of 2 to 3 kHz. A 1 pF capacitor from the inverted carrier to each input cancels the carrier's common mode. The chopper demodulates the 100 kHz square wave, and a 10 kHz Sallen-Key low-pass leaves the dc level. The datasheet in `doc/datasheet.md` has the ports, conditions and block details.
+The charge amplifier's feedback capacitor (Cf = 118.3 fF + 2.15 fF × GAIN) sets the gain, and MOSFETs in deep subthreshold across it, biased by a replica from the bias current, hold its dc point with a high-pass corner of 2.0 to 2.6 kHz at 85 °C in the run below. A 1 pF capacitor from the inverted carrier to each input cancels the carrier's common mode. The chopper demodulates the 100 kHz square wave, and a 10 kHz Sallen-Key low-pass leaves the dc level. The datasheet in `doc/datasheet.md` has the ports, conditions and block details.
 
 ## Results
 

@@ -15,7 +15,7 @@ naicap reads a capacitive MEMS accelerometer. The sensor's common electrode is d
 | GAIN4 to GAIN0 | digital in | VDD swing | Cf = 118.3 fF + 2.15 fF × GAIN |
 | OSIGN, OFS3 to OFS0 | digital in | VDD swing | OFS units of 2.3 fF, injected on INN (OSIGN = 0) or INP (OSIGN = 1) |
 | RST | digital in | VDD swing | closes a switch across each Cf |
-| OUTP, OUTN | analog out | 0.37 to 0.47 V common mode | OUTP − OUTN = 2 mV/fF × (C1 − C2) |
+| OUTP, OUTN | analog out | 0.37 to 0.47 V common mode (low-pass block bench) | OUTP − OUTN = 2 mV/fF × (C1 − C2) |
 
 ## Conditions of the figures
 
