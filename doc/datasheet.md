@@ -29,7 +29,7 @@ naicap reads a capacitive MEMS accelerometer. The sensor's common electrode is d
 | Codes and RST | logic levels through 1 kΩ, RST high until 20 µs |
 | Load | 2 pF on each output |
 
-The phases must fall before the carrier edge. Switches that open during the edge lose 0.5 to 0.9 % of the gain.
+The phases must fall before the carrier edge. Switches that open during the edge lose 0.5 to 0.9 % of the gain (chopper and low-pass transients run with `signoff sim` while the chopper was designed).
 
 ## Performance
 
@@ -107,4 +107,4 @@ The plots are written by `make plots` (`naicap/plots.py`) from the waveforms of 
 
 ## Open items
 
-The rows, cells and faults in `signoff/pending` are not done yet. Because of the uneven conduction above, a full-scale reading creeps upward for a few milliseconds after the 300 µs that the benches use (`make creep`, recorded in the design review). The OTA's open-loop gain is 64.5 dB at slow_cold and 85 °C, below the plan's 72 dB, because the two top PMOS devices have only 0.27 V there. The held sensitivity at that point is in the table above.
+The rows, cells and faults in `signoff/pending` are not done yet. Because of the uneven conduction above, a full-scale reading creeps upward for a few milliseconds after the 300 µs that the benches use (`make creep`, recorded in the design review). The OTA's open-loop gain is 64.5 dB at slow_cold and 85 °C in its block bench (`benches/ota.sp`), below the plan's 72 dB, because the two top PMOS devices have only 0.27 V there. The held sensitivity at that point is in the table above.

@@ -38,12 +38,22 @@ Each entry is a failure met while designing the channel, with its cause and the 
 
 **Feedback switch of 64 kΩ at slow_cold.** At ss and −20 °C the NMOS cannot pass 0.6 V (about 850 kΩ), so the PMOS carries it. A 3 µm PMOS gives 21.5 kΩ.
 
+## Trim
+
+**Gain pick one code off.** The plan's trim measured the predicted code and its nearer neighbour and kept the better. A pytest case whose gain bends by 1 % over six codes showed it picking code 9 where a full search picks 10. The trim now predicts again from the better measured code and measures that code too if it is new, at most two more rounds.
+
 ## Benches
 
 **Sensor imbalance as a behavioural charge.** The first fixture modelled the imbalance as a B-source current ddt(ΔC·V). The channel's output then moved by 5 to 20 % with the integration method and tolerance (54.9 mV with gear at reltol 1e-4, 52.5 mV at 1e-3, 64.8 mV with trapezoidal), because the source's charge was not conserved. With plain capacitors all three agree within 0.05 % (48.2 mV at tt for 25 fF), so the fixture now uses capacitors, and a run that steps the imbalance switches 12.5 fF capacitors in and out.
 
-**Operating point with the reset open at −20 °C.** The small-signal benches failed to find an operating point at −20 °C, or found one with 150 mV to 1 V across the dc feedback when gmin was changed, while the carrier sat at its static 0.45/1.05 V levels. With the carrier at its mean of 0.75 V, the operating point converges at every corner. The fixture's `swing=0` does this for the ac and noise benches.
+**Operating point with the reset open at −20 °C.** The small-signal benches failed to find an operating point at −20 °C, or found one with 150 mV to 1 V across the dc feedback when gmin was changed, while the carrier sat at its static 0.45/1.05 V levels. With the carrier at its mean of 0.75 V (the fixture's `swing=0`), tt and slow_cold converged.
+
+**Latched operating point at fast_hot and −20 °C.** With the reset open the channel has a second dc state: summing nodes near 0.2 V, outputs at 1.29 V, and the pseudo-resistor chain cut off because its gate follows OUT. At fast_hot and −20 °C gmin stepping failed and the transient fallback landed there (1.1 V across the dc feedback). Nodesets on every node, a leak to VCM and removing the isolbox did not help. The small-signal benches now solve with the reset closed, open it, and solve again from that point at reltol 1e-2. At the other points this gives the same corner and phase within 0.1 %. The latched state is real, so RST must be high at power-up.
 
 **Common-mode loop that could not be opened.** The CMFB senses the OTA's outputs inside the cell, so an injection at the cell's pins sees a loop gain of about −46 dB and no crossing. The stability bench drives VCM instead and takes T = H/(1 − H).
+
+**Stability check that failed a good loop.** The first stability bench called a loop inverted when the real part of its loop gain at 1 kHz was below 1, but below the high-pass corner that loop gain lies near −90°. The bench now reads the phase at 100 kHz, which lags for a loop of the right sign and leads for an inverted one, and reports −180° when there is no unity-gain crossing.
+
+**Noise figure not measured.** `meas` does not work on a noise plot, and ngspice numbers plots across analyses. The noise bench runs one frequency point and reads `onoise_spectrum` from the noise plot directly.
 
 **Slow whole-channel runs.** A 400 µs channel run took 90 s with a 20 ns step limit and gear at reltol 1e-4. A 200 ns limit and reltol 1e-3 gave the same output within 0.05 % in 21 s for 300 µs, and the output is settled to 0.03 % at 250 µs, so the channel runs now last 300 µs.
