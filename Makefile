@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 PYTHON ?= python3
 
-.PHONY: all netlist test signoff typical report plots creep clean
+.PHONY: all python netlist test signoff typical mismatch settle report plots creep clean
 
 all: netlist
 
@@ -20,12 +20,21 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -qi '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
+# Python packages of the trim, the measurements and the tests
+python:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # Run the channel at the typical corner.
-typical: netlist
+typical: python netlist
 	signoff sim signoff/naicap.toml channel --corner tt
 
-test: netlist
+test: python netlist
 	$(PYTHON) -m pytest -q tests
+
+# Trim of 30 fixed-seed mismatch samples at the typical corner, held over
+# supply and temperature. Its result is recorded in the datasheet.
+mismatch: python netlist
+	signoff sim signoff/naicap.toml trim --corner tt --samples 30
 
 signoff: netlist
 	signoff run signoff/naicap.toml
@@ -43,6 +52,12 @@ plots:
 # creep of the input common mode. Its result is recorded in the design review.
 creep: netlist
 	signoff sim benches/long.toml creep --corner tt
+
+# Long run: one trim point read with the trim bench's settling and again
+# with 400 us a segment, at the slowest corner and the held point of the
+# coldest supply. Its result is recorded in the design review.
+settle: python netlist
+	signoff sim benches/long.toml settle --corner slow_cold
 
 clean:
 	rm -rf build

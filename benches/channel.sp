@@ -4,40 +4,65 @@ naicap channel sensitivity at mid trim codes
 .include benches/naicap_tb.spice
 .option method=gear reltol=1e-3
 
-.param imbalance=25
+* sensor at +25 fF, stepped to -25 fF at 220 us by a pair of 25 fF
+* capacitors of which one is switched in at a time
 vdd vdd 0 {vdd}
-x1 vdd outp outn car inp inn naicap_tb dc={imbalance}
-.save v(outp) v(outn) v(inp) v(inn)
+x1 vdd outp outn car inp inn naicap_tb dc=0 csw=25
+.model sensorswitch sw(vt=0.5 vh=0.1 ron=1 roff=1e14)
+csp car ssp 25f
+sp ssp inp ctlp 0 sensorswitch
+vp ctlp 0 pwl(0 1 220u 1 220.01u 0)
+csn car ssn 25f
+sn ssn inn ctln 0 sensorswitch
+vn ctln 0 pwl(0 0 220u 0 220.01u 1)
+.save v(outp) v(outn) v(inp) v(inn) v(x1.xdut.cap) v(x1.xdut.can) v(x1.vcm) v(vdd)
 
 .control
-* run at +25 fF, keep the figures as variables across the two runs
-tran 200n 300u
+tran 200n 420u
 let vd = v(outp) - v(outn)
 let vc = (v(inp) + v(inn)) / 2
-meas tran vpos avg vd from=250u to=300u
-meas tran cmout avg v(outp) from=250u to=300u
-meas tran cmhi avg vc from=281u to=284.9u
-meas tran cmlo avg vc from=286u to=289.9u
-let cmswing = (cmhi - cmlo) * 1e3
-set vpos = "$&vpos"
-set cmswing = "$&cmswing"
-set cmout = "$&cmout"
 
-* run at -25 fF
-alterparam imbalance=-25
-reset
-tran 200n 300u
-let vd = v(outp) - v(outn)
-meas tran vneg avg vd from=250u to=300u
+* readings over the last carrier period of each level
+meas tran vpos avg vd from=210u to=220u
+meas tran vneg avg vd from=410u to=420u
+meas tran cmout avg v(outp) from=410u to=420u
+meas tran cmhi avg vc from=201u to=204.9u
+meas tran cmlo avg vc from=206u to=209.9u
 
-* sensitivity over the 50 fF between the runs
-let sens = ($vpos - vneg) / 50 * 1e3
-let vposm = $vpos * 1e3
+* state of the channel: output level, OTA outputs off the rails, summing
+* nodes near VCM
+let vcm = v(x1.vcm)
+let cmo = (v(outp) + v(outn)) / 2
+meas tran cmoend avg cmo from=410u to=420u
+meas tran sumend avg vc from=410u to=420u
+meas tran vcmend avg vcm from=410u to=420u
+meas tran otahi max v(x1.xdut.cap) from=30u to=420u
+meas tran otahi2 max v(x1.xdut.can) from=30u to=420u
+meas tran otalo min v(x1.xdut.cap) from=30u to=420u
+meas tran otalo2 min v(x1.xdut.can) from=30u to=420u
+let summing = (sumend - vcmend) * 1e3
+let sens = (vpos - vneg) / 50 * 1e3
+if cmoend < 0.2 | cmoend > 0.7
+  echo "channel: output common mode $&cmoend V outside 0.2..0.7 V"
+  let sens = 0
+end
+if otalo < 0.1 | otalo2 < 0.1 | otahi > v(vdd)[0] - 0.1 | otahi2 > v(vdd)[0] - 0.1
+  echo "channel: an OTA output comes within 0.1 V of a rail"
+  let sens = 0
+end
+if abs(summing) > 50
+  echo "channel: summing nodes $&summing mV from VCM"
+  let sens = 0
+end
+
+let vposm = vpos * 1e3
 let vnegm = vneg * 1e3
+let cmswing = (cmhi - cmlo) * 1e3
 echo "sensitivity_mv_per_ff = $&sens"
 echo "out_pos_mv = $&vposm"
 echo "out_neg_mv = $&vnegm"
-echo "in_cm_swing_mv = $cmswing"
-echo "out_level_v = $cmout"
+echo "in_cm_swing_mv = $&cmswing"
+echo "out_level_v = $&cmout"
+echo "summing_cm_mv = $&summing"
 .endc
 .end

@@ -2,13 +2,19 @@
 
 * Sensor, carrier, phases, references and trim inputs around one channel.
 * dc is the sensor imbalance C1 - C2 in fF. The carrier and the inputs are
-* ports so that a bench can add sensor elements of its own.
+* ports so that a bench can add sensor elements of its own; csw is the
+* capacitance in fF that such elements switch onto the two electrodes
+* together, which the fixed electrodes give up.
 .subckt naicap_tb VDD OUTP OUTN CAR INP INN
 + params: g4=0 g3=1 g2=1 g1=1 g0=1 os=0 o3=0 o2=0 o1=0 o0=0
-+ dc=0 trst=20u rsthi=1 p1lo=0 swing=1 acar=0
++ dc=0 csw=0 trst=20u rsthi=1 p1lo=0 swing=1 acar=0
 
 * supply, bias current and reference
+* The bias source has the capacitance of a real one on its pin. With the
+* gate capacitance alone on IBIAS, one mismatch sample stopped at a chopper
+* edge with 'timestep too small' at that node.
 ibias VDD ibias 1u
+cibias ibias 0 1p
 vvcm vcm0 0 {vcm}
 rvcm vcm0 vcm 1k
 
@@ -26,26 +32,28 @@ rphi1 phi10 phi1 1k
 vphi2 phi20 0 pulse(0 {vdd} 6u 10n 10n 3.93u 10u)
 rphi2 phi20 phi2 1k
 
-* reset from the start (rsthi=1), released after trst
-vrst rst0 0 pulse({vdd*rsthi} 0 {trst} 10n 10n 1 2)
+* reset from the start (rsthi=1), released after trst; piecewise linear
+* so that a bench can move its edges with alter
+vrst rst0 0 pwl(0 {vdd*rsthi} {trst} {vdd*rsthi} {trst+10n} 0)
 rrst rst0 rst 1k
 
-* trim codes as logic levels through 1 kohm
-vg4 g40 0 {vdd*g4}
-vg3 g30 0 {vdd*g3}
-vg2 g20 0 {vdd*g2}
-vg1 g10 0 {vdd*g1}
-vg0 g00 0 {vdd*g0}
+* trim codes as logic levels through 1 kohm, piecewise linear so that a
+* bench can change them within a run
+vg4 g40 0 pwl(0 {vdd*g4} 1 {vdd*g4})
+vg3 g30 0 pwl(0 {vdd*g3} 1 {vdd*g3})
+vg2 g20 0 pwl(0 {vdd*g2} 1 {vdd*g2})
+vg1 g10 0 pwl(0 {vdd*g1} 1 {vdd*g1})
+vg0 g00 0 pwl(0 {vdd*g0} 1 {vdd*g0})
 rg4 g40 g4 1k
 rg3 g30 g3 1k
 rg2 g20 g2 1k
 rg1 g10 g1 1k
 rg0 g00 g0 1k
-vos os0 0 {vdd*os}
-vo3 o30 0 {vdd*o3}
-vo2 o20 0 {vdd*o2}
-vo1 o10 0 {vdd*o1}
-vo0 o00 0 {vdd*o0}
+vos os0 0 pwl(0 {vdd*os} 1 {vdd*os})
+vo3 o30 0 pwl(0 {vdd*o3} 1 {vdd*o3})
+vo2 o20 0 pwl(0 {vdd*o2} 1 {vdd*o2})
+vo1 o10 0 pwl(0 {vdd*o1} 1 {vdd*o1})
+vo0 o00 0 pwl(0 {vdd*o0} 1 {vdd*o0})
 ros os0 osn 1k
 ro3 o30 on3 1k
 ro2 o20 on2 1k
@@ -53,8 +61,8 @@ ro1 o10 on1 1k
 ro0 o00 on0 1k
 
 * sensor: 1 pF electrodes with the imbalance split between them, 1 pF parasitic
-c1 CAR INP {1p + 0.5f*dc}
-c2 CAR INN {1p - 0.5f*dc}
+c1 CAR INP {1p + 0.5f*(dc - csw)}
+c2 CAR INN {1p - 0.5f*(dc + csw)}
 cp1 INP 0 1p
 cp2 INN 0 1p
 

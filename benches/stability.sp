@@ -54,14 +54,14 @@ cl2 lon 0 2p
 .nodeset v(inp)=0.75 v(inn)=0.75 v(outp)=0.75 v(outn)=0.75 v(ap)=0.75 v(an)=0.75
 
 .control
-* Solve with the reset closed, then open it: with the reset open the summing
-* nodes also have a latched solution that gmin stepping can land on.
-option reltol=1e-2
-op
-let vs = v(vdd)
-set vsup = "$&vs"
+* Each ac analysis solves its own operating point, and with the reset open
+* the summing nodes also have a latched solution. keepopinfo keeps the point
+* that each analysis used, and a loop margin from any other point is failed.
+option reltol=1e-2 keepopinfo
 alter vrst dc=0
-op
+let vs = @vdd[dc]
+set vsup = "$&vs"
+set wrong = 0
 repeat 2
   * differential loop: voltage injection, then current injection
   alter vip acmag=1
@@ -72,6 +72,15 @@ repeat 2
   ac dec 20 1k 1g
   let tvd = -(v(ap) - v(an)) / (v(outp) - v(outn))
   set vplot = $curplot
+  setplot previous
+  let opin = ((v(inp) + v(inn)) / 2 - v(vcm)) * 1e3
+  let opout = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
+  echo "op_in_cm_mv = $&opin"
+  echo "op_out_cm_mv = $&opout"
+  if abs(opin) > 50 | abs(opout) > 50
+    set wrong = 1
+  end
+  setplot $vplot
   alter vip acmag=0
   alter vin acmag=0
   alter iip acmag=1
@@ -80,6 +89,16 @@ repeat 2
   ac dec 20 1k 1g
   let idm = (i(vip) - i(vin)) / 2
   let tid = -idm / (1 + idm)
+  set iplot = $curplot
+  setplot previous
+  let opin = ((v(inp) + v(inn)) / 2 - v(vcm)) * 1e3
+  let opout = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
+  echo "op_in_cm_mv = $&opin"
+  echo "op_out_cm_mv = $&opout"
+  if abs(opin) > 50 | abs(opout) > 50
+    set wrong = 1
+  end
+  setplot $iplot
   let td = ({$vplot}.tvd * tid - 1) / ({$vplot}.tvd + tid + 2)
   let tddb = db(td)
   let tdph = cph(td) * 180 / pi
@@ -101,6 +120,12 @@ repeat 2
   if phd100 - 360 * floor((phd100 + 180) / 360) > 0
     let pmd = -180
   end
+
+  * a margin taken at another operating point says nothing
+  if $wrong > 0
+    echo "stability: an ac analysis started from a point off the working one"
+    let pmd = -180
+  end
   echo "pm_diff_deg = $&pmd"
   echo "loop_gain_db = $&a0d"
   echo "unity_gain_mhz = $&fum"
@@ -113,6 +138,16 @@ repeat 2
   alter vvcm acmag=1
   ac dec 20 1k 1g
   let hcm = (v(ap) + v(an)) / (2 * v(vcm))
+  set cplot = $curplot
+  setplot previous
+  let opin = ((v(inp) + v(inn)) / 2 - v(vcm)) * 1e3
+  let opout = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
+  echo "op_in_cm_mv = $&opin"
+  echo "op_out_cm_mv = $&opout"
+  if abs(opin) > 50 | abs(opout) > 50
+    set wrong = 1
+  end
+  setplot $cplot
   let tc = hcm / (1 - hcm)
   let tcdb = db(tc)
   let tcph = cph(tc) * 180 / pi
@@ -126,6 +161,10 @@ repeat 2
     let pmc = -180
   end
   if phc100 - 360 * floor((phc100 + 180) / 360) > 0
+    let pmc = -180
+  end
+  if $wrong > 0
+    echo "stability: an ac analysis started from a point off the working one"
     let pmc = -180
   end
   echo "pm_cm_deg = $&pmc"

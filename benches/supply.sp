@@ -7,7 +7,7 @@ naicap supply current in operation
 * the bias current comes from the same supply inside the fixture
 vdd vdd 0 {vdd}
 x1 vdd outp outn car inp inn naicap_tb dc=25
-.save i(vdd) v(vdd)
+.save i(vdd) v(vdd) v(outp) v(outn) v(inp) v(inn) v(x1.xdut.cap) v(x1.xdut.can) v(x1.vcm)
 
 .control
 tran 20n 100u
@@ -15,6 +15,27 @@ meas tran iavg avg i(vdd) from=60u to=100u
 meas tran vavg avg v(vdd) from=60u to=100u
 let idd = -iavg * 1e6
 let pwr = idd * vavg
+
+* a current drawn in another state than the working one says nothing
+let cmo = (v(outp) + v(outn)) / 2
+let sum = (v(inp) + v(inn)) / 2 - v(x1.vcm)
+meas tran cmoend avg cmo from=90u to=100u
+meas tran sumend avg sum from=90u to=100u
+meas tran otahi max v(x1.xdut.cap) from=30u to=100u
+meas tran otahi2 max v(x1.xdut.can) from=30u to=100u
+meas tran otalo min v(x1.xdut.cap) from=30u to=100u
+meas tran otalo2 min v(x1.xdut.can) from=30u to=100u
+let summing = sumend * 1e3
+if cmoend < 0.2 | cmoend > 0.7 | abs(summing) > 50
+  echo "supply: channel off its working point (output level $&cmoend V, summing nodes $&summing mV from VCM)"
+  let idd = 1e3
+  let pwr = 1e3
+end
+if otalo < 0.1 | otalo2 < 0.1 | otahi > vavg - 0.1 | otahi2 > vavg - 0.1
+  echo "supply: an OTA output comes within 0.1 V of a rail"
+  let idd = 1e3
+  let pwr = 1e3
+end
 echo "idd_ua = $&idd"
 echo "power_uw = $&pwr"
 .endc

@@ -10,8 +10,26 @@ from naicap import measure, spice, trim
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
 IMBALANCE_FF = 30.0
-LINEARITY_LEVELS = [-25.0, -50.0, 0.0, 50.0, 25.0]
+LINEARITY_LEVELS = [-50.0, -25.0, 0.0, 25.0, 50.0]
 FULL_SCALE_FF = 50.0
+
+# sensors: +30/+50/-30 fF for the trim, 0/+20 fF for the linearity trim,
+# and -50 to +50 fF in steps of 25 fF for the staircase
+TRIM_SENSOR = (10.0, [30.0, 10.0])
+ZERO_SENSOR = (10.0, [10.0])
+STAIRCASE_SENSOR = (0.0, [25.0, 12.5, 12.5])
+
+# Settling after the first RST, after a sensor step and after a code change
+# with its RST. The output's low-pass (10 kHz, Q 0.7) sets them: in runs of
+# 400 us a segment at slow_cold was read within 0.3 % of its step at these
+# times. A reading that starts near its final value (trimmed codes) is
+# taken sooner. The staircase climbs in equal steps, so the part of each
+# step not yet settled is the same at every level and the line fit takes it
+# up as an offset.
+FROM_ZERO = dict(settle_first=180e-6, settle_step=180e-6, settle_reset=135e-6)
+NEAR_ZERO = dict(settle_first=80e-6, settle_step=200e-6, settle_reset=80e-6)
+STAIRCASE = dict(settle_first=190e-6, settle_step=160e-6, settle_reset=160e-6)
+LONG = dict(settle_first=390e-6, settle_step=400e-6, settle_reset=360e-6)
 
 
 def report(name, value):
@@ -22,15 +40,13 @@ def progress(text):
     print(f"[{time.strftime('%H:%M:%S')}] {text}", file=sys.stderr, flush=True)
 
 
-def simulators():
-    """Simulators at the trim conditions and at the point itself."""
+def sessions():
+    """Headers at the trim conditions and at the point itself, and the cells."""
     folder = Path(spice.environment("SIGNOFF_DIR"))
     header = spice.environment("SIGNOFF_HEADER")
     netlist = spice.environment("SIGNOFF_NETLIST")
     trim_header = spice.point_header(header, folder / "trim_header.spice", TRIM_VDD, TRIM_TEMP)
-    at_trim = spice.Simulator(folder / "trim", trim_header, netlist)
-    at_point = spice.Simulator(folder / "held", header, netlist)
-    return at_trim, at_point
+    return folder, trim_header, Path(header), Path(netlist)
 
 
 def report_trim(result, label):
@@ -39,83 +55,136 @@ def report_trim(result, label):
     report(f"osign_{label}", codes.osign)
     report(f"ofs_code_{label}", codes.ofs)
     report(f"trim_sensitivity_{label}", result.sensitivity_mv_per_ff)
-    if result.clamped:
-        progress(f"{label}: code clamped (gain {result.gain_clamped}, offset {result.offset_clamped})")
+    report("lsb_ff", result.lsb_ff)
+    report("predicted_gain", result.predicted_gain)
+    report("gain_clamped", int(result.gain_clamped))
+    report("offset_clamped", int(result.offset_clamped))
 
 
 def run_trim():
-    at_trim, at_point = simulators()
-    channel = spice.Channel(at_trim)
+    folder, trim_header, header, netlist = sessions()
 
-    # trim the die with +30 fF of sensor imbalance
-    progress("trim at 1.2 V, 27 C, sensor imbalance +30 fF")
-    result = trim.trim(channel, IMBALANCE_FF)
+    # trim the die with +30 fF; the mid-code step to -30 fF reads the other die
+    progress("trim at 1.2 V, 27 C, sensor imbalance +30 fF and -30 fF")
+    with spice.Session(folder, trim_header, netlist, spice.Sensor(*TRIM_SENSOR), "trim") as session:
+        result = trim.trim(spice.Channel(session, **FROM_ZERO), IMBALANCE_FF,
+                           mid_step_ff=-2 * IMBALANCE_FF)
+        elapsed = session.elapsed
     report_trim(result, "pos")
-    report("lsb_ff", result.lsb_ff)
-    report("predicted_gain", result.predicted_gain)
-
-    # offset code for the die with -30 fF
-    progress("offset trim, sensor imbalance -30 fF")
-    negative, clamped = trim.offset_trim(channel, result.codes.gain, result.lsb_ff,
-                                         result.sensitivity_mv_per_ff, -IMBALANCE_FF)
+    units = trim.offset_units(result.mid_offsets_ff[1], result.lsb_ff)
+    negative, clamped = trim.codes_from_signed(result.codes.gain, units)
     report("osign_neg", negative.osign)
     report("ofs_code_neg", negative.ofs)
-    if clamped:
-        progress("-30 fF: offset code clamped")
+    report("offset_clamped_neg", int(clamped))
 
-    # hold the codes at the point's supply and temperature
+    # hold both dies' codes at the point's supply and temperature
     progress("held codes at the point")
-    held = spice.Channel(at_point)
-    step = trim.STEP_FF
-    readings = held.measure([
-        (result.codes, IMBALANCE_FF), (result.codes, IMBALANCE_FF + step),
-        (negative, -IMBALANCE_FF), (negative, -IMBALANCE_FF + step),
-    ])
-    offsets = []
-    for index in (0, 2):
-        zero, stepped = readings[index], readings[index + 1]
-        sensitivity = (stepped - zero) / step * 1e3
-        report("sensitivity_mv_per_ff", sensitivity)
-        offsets.append(zero * 1e3 / sensitivity)
+    with spice.Session(folder, header, netlist, spice.Sensor(*TRIM_SENSOR), "held") as session:
+        zero_neg, zero_pos, stepped = spice.Channel(session, **NEAR_ZERO).measure([
+            (negative, -IMBALANCE_FF),
+            (result.codes, IMBALANCE_FF),
+            (result.codes, IMBALANCE_FF + trim.STEP_FF),
+        ])
+        elapsed += session.elapsed
+    sensitivity = (stepped - zero_pos) / trim.STEP_FF * 1e3
+    report("sensitivity_mv_per_ff", sensitivity)
+    offsets = [zero_pos * 1e3 / sensitivity, zero_neg * 1e3 / sensitivity]
     for value in offsets:
         report("offset_signed_ff", value)
     report("offset_ff", abs(measure.worst(offsets)))
+    report("transient_ms", elapsed * 1e3)
 
 
 def run_linearity():
-    at_trim, at_point = simulators()
+    folder, trim_header, header, netlist = sessions()
 
     # trim at zero imbalance
     progress("trim at 1.2 V, 27 C")
-    result = trim.trim(spice.Channel(at_trim), 0.0)
+    with spice.Session(folder, trim_header, netlist, spice.Sensor(*ZERO_SENSOR), "trim") as session:
+        result = trim.trim(spice.Channel(session, **FROM_ZERO), 0.0)
+        elapsed = session.elapsed
     report_trim(result, "zero")
 
     # hold the codes and step the imbalance through five levels in one run
-    steps = spice.Staircase(LINEARITY_LEVELS, first=300e-6, dwell=250e-6)
-    probes = ("v(outp)", "v(outn)", "v(x1.xdut.cap)", "v(x1.xdut.can)")
     progress("staircase at the point: " + " ".join(f"{level:g}" for level in LINEARITY_LEVELS))
-    (data,) = at_point.run([spice.Run(result.codes, steps, steps.stop, probes)])
-
-    # settled level at the end of each hold
-    outputs = [measure.window_mean(data["time"], spice.differential(data), end - 50e-6, end)
-               for end in steps.ends()]
+    with spice.Session(folder, header, netlist, spice.Sensor(*STAIRCASE_SENSOR), "held") as session:
+        outputs = spice.Channel(session, **STAIRCASE).measure(
+            [(result.codes, level) for level in LINEARITY_LEVELS])
+        elapsed += session.elapsed
+        data = session.data
     for level, value in zip(LINEARITY_LEVELS, outputs):
         progress(f"{level:+.0f} fF: {value * 1e3:.3f} mV")
     report("nonlinearity_pct", measure.nonlinearity_pct(LINEARITY_LEVELS, outputs, FULL_SCALE_FF))
 
     # OTA output excursion after the reset
-    after = data["time"] > 30e-6
+    after = data["time"] > spice.RESET_START + 10e-6
     report("ota_peak_v", max(data["v(x1.xdut.cap)"][after].max(), data["v(x1.xdut.can)"][after].max()))
     report("ota_min_v", min(data["v(x1.xdut.cap)"][after].min(), data["v(x1.xdut.can)"][after].min()))
+    report("transient_ms", elapsed * 1e3)
+
+
+def replay(folder, header, netlist, segments, durations, name):
+    """Readings of recorded segments' codes and levels with other settling."""
+    with spice.Session(folder, header, netlist, spice.Sensor(*TRIM_SENSOR), name) as session:
+        return spice.Channel(session, **durations).measure(
+            [(segment.codes, segment.level) for segment in segments])
+
+
+def run_settle():
+    folder, trim_header, header, netlist = sessions()
+
+    # the trim point as the trim bench runs it
+    progress("trim point with the bench's settling")
+    with spice.Session(folder, trim_header, netlist, spice.Sensor(*TRIM_SENSOR), "trim") as session:
+        result = trim.trim(spice.Channel(session, **FROM_ZERO), IMBALANCE_FF,
+                           mid_step_ff=-2 * IMBALANCE_FF)
+        trim_segments = list(session.segments)
+        short_trim = [reading.value for reading in _readings(session)]
+    units = trim.offset_units(result.mid_offsets_ff[1], result.lsb_ff)
+    negative, _ = trim.codes_from_signed(result.codes.gain, units)
+    held_requests = [(negative, -IMBALANCE_FF), (result.codes, IMBALANCE_FF),
+                     (result.codes, IMBALANCE_FF + trim.STEP_FF)]
+    with spice.Session(folder, header, netlist, spice.Sensor(*TRIM_SENSOR), "held") as session:
+        short_held = spice.Channel(session, **NEAR_ZERO).measure(held_requests)
+        held_segments = list(session.segments)
+
+    # the same codes and levels, each held 400 us
+    progress("the same segments held 400 us each")
+    long_trim = replay(folder, trim_header, netlist, trim_segments, LONG, "trim_long")
+    long_held = replay(folder, header, netlist, held_segments, LONG, "held_long")
+
+    # differences, in mV and in % of the step into each segment
+    worst = 0.0
+    for label, short, long in (("trim", short_trim, long_trim), ("held", short_held, long_held)):
+        previous = 0.0
+        for index, (fast, slow) in enumerate(zip(short, long)):
+            error = (fast - slow) * 1e3
+            report(f"{label}_{index}_error_mv", error)
+            step = abs(slow - previous) * 1e3
+            if step > 5.0:
+                worst = max(worst, abs(error) / step * 100)
+            previous = slow
+    report("step_error_pct", worst)
+    sensitivity = (short_held[2] - short_held[1]) / (long_held[2] - long_held[1])
+    report("sensitivity_error_pct", (sensitivity - 1) * 100)
+    long_sensitivity = (long_held[2] - long_held[1]) / trim.STEP_FF * 1e3
+    offsets = [(fast - slow) * 1e3 / long_sensitivity
+               for fast, slow in zip(short_held[:2], long_held[:2])]
+    report("offset_error_ff", abs(measure.worst(offsets)))
+
+
+def _readings(session):
+    return [spice.read_state(session.data, segment.stop - spice.WINDOW, segment.stop)
+            for segment in session.segments]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="naicap command benches")
-    parser.add_argument("bench", choices=["trim", "linearity"])
+    parser.add_argument("bench", choices=["trim", "linearity", "settle"])
     args = parser.parse_args(argv)
     started = time.time()
     try:
-        {"trim": run_trim, "linearity": run_linearity}[args.bench]()
+        {"trim": run_trim, "linearity": run_linearity, "settle": run_settle}[args.bench]()
     except (spice.SpiceError, trim.TrimError, measure.MeasureError) as error:
         progress(f"failed: {error}")
         return 1

@@ -1,16 +1,38 @@
-"""ngspice runs of the whole channel for the command benches."""
+"""ngspice sessions of the whole channel for the command benches."""
 
+import itertools
 import os
+import queue
 import re
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from naicap import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = ["spice/naicap_ca.spice", "spice/naicap.spice", "benches/naicap_tb.spice"]
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+PERIOD = 10e-6
+RESET_START = 10e-6
+RESET_TIME = 4 * PERIOD
+EDGE = 10e-9
+WINDOW = PERIOD
+TSTOP = 20e-3
+TIMEOUT = 1800
+
+PROBES = ["v(outp)", "v(outn)", "v(x1.xdut.cap)", "v(x1.xdut.can)",
+          "v(inp)", "v(inn)", "v(x1.vcm)", "v(vdd)"]
+CODE_SOURCES = ["g4", "g3", "g2", "g1", "g0", "os", "o3", "o2", "o1", "o0"]
+
+# state limits of a working channel
+OUTPUT_CM = (0.2, 0.7)
+RAIL_MARGIN = 0.1
+SUMMING_CM = 0.05
 
 
 class SpiceError(RuntimeError):
@@ -50,134 +72,293 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-class Staircase:
-    """Sensor imbalance stepped through levels of 25 fF within one run.
+def pwl(points):
+    return "[ " + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + " ]"
 
-    Four 12.5 fF capacitors on each electrode are switched in by the
-    bench, four in all at any time, so that C1 - C2 takes each level while
-    C1 + C2 stays the same.
+
+class Sensor:
+    """Sensor imbalance switched within a run.
+
+    C1 - C2 is dc plus, for each pair, +weight or -weight: a pair is two equal
+    capacitors from the carrier, one to each input, of which exactly one is
+    switched in, so C1 + C2 stays the same whatever the level.
     """
 
-    UNIT_FF = 12.5
-    UNITS = 4
-
-    def __init__(self, levels, first, dwell):
-        self.levels = list(levels)
-        self.first = first
-        self.dwell = dwell
-        for level in self.levels:
-            count = (level + 50.0) / 25.0
-            if count != int(count) or not 0 <= count <= self.UNITS:
-                raise SpiceError(f"staircase level {level} fF is not a multiple of 25 within 50")
+    def __init__(self, dc_ff, weights_ff):
+        self.dc = float(dc_ff)
+        self.weights = [float(weight) for weight in weights_ff]
 
     @property
-    def stop(self):
-        return self.first + self.dwell * (len(self.levels) - 1)
+    def switched_ff(self):
+        return sum(self.weights)
 
-    def ends(self):
-        """End time of each level's hold."""
-        return [self.first + self.dwell * index for index in range(len(self.levels))]
+    def signs(self, level):
+        """Pair states (+1 on INP, -1 on INN) that give a level in fF."""
+        for signs in itertools.product((1, -1), repeat=len(self.weights)):
+            value = self.dc + sum(sign * weight for sign, weight in zip(signs, self.weights))
+            if abs(value - level) < 1e-9:
+                return signs
+        raise SpiceError(f"sensor level {level:g} fF is not reachable from {self.dc:g} fF "
+                         f"and pairs of {self.weights} fF")
 
     def elements(self):
         lines = [".model sensorswitch sw(vt=0.5 vh=0.1 ron=1 roff=1e14)"]
-        for side, node in (("p", "inp"), ("n", "inn")):
-            for unit in range(1, self.UNITS + 1):
-                closed = [self._count(level, side) >= unit for level in self.levels]
-                name = f"{side}{unit}"
+        for index, weight in enumerate(self.weights):
+            for side, node in (("p", "inp"), ("n", "inn")):
+                name = f"{side}{index}"
                 lines += [
-                    f"cs{name} car ss{name} {self.UNIT_FF}f",
+                    f"cs{name} car ss{name} {weight:.9g}f",
                     f"s{name} ss{name} {node} ctl{name} 0 sensorswitch",
-                    f"v{name} ctl{name} 0 {self._pwl(closed)}",
+                    f"v{name} ctl{name} 0 pwl(0 0 1 0)",
                 ]
         return lines
 
-    def _count(self, level, side):
-        count = int((level + 50.0) / 25.0)
-        return count if side == "p" else self.UNITS - count
 
-    def _pwl(self, closed):
-        points = [(0.0, float(closed[0]))]
-        for index, state in enumerate(closed[1:]):
-            edge = self.first + self.dwell * index
-            points += [(edge, points[-1][1]), (edge + 0.1e-6, float(state))]
-        return "pwl(" + " ".join(f"{time:.9g} {value:g}" for time, value in points) + ")"
+@dataclass
+class Segment:
+    """Codes and sensor level held from start to stop; reset asserts RST first."""
+
+    codes: object
+    level: float
+    start: float
+    stop: float
+    reset: bool
 
 
-class Run:
-    """One transient of the channel in the bench fixture.
+@dataclass
+class Reading:
+    """The differential output at the end of a segment, with the channel's state."""
 
-    imbalance is a static C1 - C2 in fF, or a Staircase.
+    value: float
+    output_cm: float
+    ota_low: float
+    ota_high: float
+    summing_cm_error: float
+    supply: float
+    problems: list = field(default_factory=list)
+
+
+def check_state(reading):
+    """Reasons why the channel is not in its working state, if any."""
+    problems = []
+    if not OUTPUT_CM[0] <= reading.output_cm <= OUTPUT_CM[1]:
+        problems.append(f"output common mode {reading.output_cm:.3f} V outside "
+                        f"{OUTPUT_CM[0]}..{OUTPUT_CM[1]} V")
+    if reading.ota_low < RAIL_MARGIN or reading.ota_high > reading.supply - RAIL_MARGIN:
+        problems.append(f"OTA outputs reach {reading.ota_low:.3f}..{reading.ota_high:.3f} V, "
+                        f"within {RAIL_MARGIN} V of a rail")
+    if abs(reading.summing_cm_error) > SUMMING_CM:
+        problems.append(f"summing nodes {reading.summing_cm_error * 1e3:+.1f} mV from VCM")
+    return problems
+
+
+def read_state(data, start, stop):
+    """Reading and state of the channel over one window."""
+    def mean(name):
+        return measure.window_mean(data["time"], data[name], start, stop)
+
+    inside = (data["time"] >= start) & (data["time"] <= stop)
+    ota = np.concatenate((data["v(x1.xdut.cap)"][inside], data["v(x1.xdut.can)"][inside]))
+    if ota.size == 0:
+        raise SpiceError(f"no samples between {start:.6g} and {stop:.6g} s")
+    reading = Reading(
+        value=mean("v(outp)") - mean("v(outn)"),
+        output_cm=(mean("v(outp)") + mean("v(outn)")) / 2,
+        ota_low=float(ota.min()),
+        ota_high=float(ota.max()),
+        summing_cm_error=(mean("v(inp)") + mean("v(inn)")) / 2 - mean("v(x1.vcm)"),
+        supply=mean("v(vdd)"),
+    )
+    reading.problems = check_state(reading)
+    return reading
+
+
+class Session:
+    """One ngspice process running one transient of the channel in steps.
+
+    Codes, RST and the sensor level change between segments while the
+    transient is stopped, so the circuit, and with it the mismatch sample,
+    stays the same, and each segment starts from where the last one ended.
     """
 
-    def __init__(self, codes, imbalance, tstop=300e-6, probes=("v(outp)", "v(outn)")):
-        self.codes = codes
-        self.imbalance = imbalance
-        self.tstop = tstop
-        self.probes = list(probes)
-
-    def deck(self, header, netlist, output):
-        pins = " ".join(f"{name}={level}" for name, level in sorted(self.codes.pins().items()))
-        extra = []
-        static = self.imbalance
-        if isinstance(self.imbalance, Staircase):
-            extra = self.imbalance.elements()
-            static = 0.0
-        saves = " ".join(self.probes)
-        lines = [
-            "naicap channel run",
-            f".include {header}",
-            f".include {netlist}",
-            *[f".include {ROOT / level}" for level in LEVELS],
-            ".option method=gear reltol=1e-3",
-            "vdd vdd 0 {vdd}",
-            f"x1 vdd outp outn car inp inn naicap_tb dc={static:.9g} {pins}",
-            *extra,
-            f".save {saves}",
-            ".control",
-            f"tran 200n {self.tstop:.9g}",
-            f"wrdata {output} {saves}",
-            "quit",
-            ".endc",
-            ".end",
-        ]
-        return "\n".join(lines) + "\n"
-
-
-class Simulator:
-    """Runs decks in numbered folders under one work folder."""
-
-    def __init__(self, folder, header, netlist, jobs=None):
+    def __init__(self, folder, header, netlist, sensor, name="session"):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
-        self.jobs = jobs or int(os.environ.get("NAICAP_JOBS", "1"))
+        self.sensor = sensor
+        self.name = name
+        self.segments = []
+        self.data = None
+        self.read = 0
+        self.process = None
+        self.running = False
+        self.lines = queue.Queue()
         self.count = 0
         write_spiceinit(self.folder)
 
-    def run(self, runs):
-        names = []
-        for run in runs:
-            self.count += 1
-            names.append(f"run{self.count:03d}")
-        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            return list(pool.map(self._one, runs, names))
+    @property
+    def elapsed(self):
+        """Transient simulated so far, in seconds."""
+        return self.segments[self.read - 1].stop if self.read else 0.0
 
-    def _one(self, run, name):
-        deck = self.folder / f"{name}.sp"
-        output = self.folder / f"{name}.txt"
-        log = self.folder / f"{name}.log"
-        deck.write_text(run.deck(self.header, self.netlist, output.name))
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                  stdout=handle, stderr=subprocess.STDOUT, timeout=1800)
-        text = log.read_text(errors="replace")
-        if done.returncode != 0:
-            raise SpiceError(f"{deck}: ngspice exit {done.returncode}")
-        for line in text.splitlines():
-            if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line:
-                raise SpiceError(f"{deck}: {line.strip()}")
-        return measure.read_wrdata(output, run.probes)
+    def deck(self):
+        lines = [
+            f"naicap channel session {self.name}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            *[f".include {ROOT / level}" for level in LEVELS],
+            ".option method=gear reltol=1e-3",
+            "vdd vdd 0 {vdd}",
+            f"x1 vdd outp outn car inp inn naicap_tb dc={self.sensor.dc:.9g} "
+            f"csw={self.sensor.switched_ff:.9g}",
+            *self.sensor.elements(),
+            ".save " + " ".join(PROBES),
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def hold(self, codes, level, duration):
+        """Add a segment; a change of codes restarts the channel with RST."""
+        start = self.segments[-1].stop if self.segments else 0.0
+        reset = bool(self.segments) and codes != self.segments[-1].codes
+        self.sensor.signs(level)
+        self.segments.append(Segment(codes, level, start, start + duration, reset))
+
+    def advance(self):
+        """Run to the end of the last segment; readings of the new ones."""
+        if self.read == len(self.segments):
+            return []
+        if self.process is None:
+            self._start()
+        self._alter_sources()
+        stop = self.segments[-1].stop
+        commands = ["delete all", f"stop when time > {stop:.9g}"]
+        commands.append("resume" if self.running else f"tran 200n {TSTOP:.9g}")
+        self.running = True
+        output = self.folder / f"{self.name}.txt"
+        commands.append(f"wrdata {output.name} " + " ".join(PROBES))
+        self._send(commands)
+        data = measure.read_wrdata(output, PROBES)
+        self.data = data
+        if data["time"][-1] < stop - 1e-9:
+            raise SpiceError(f"{self.name}: transient ended at {data['time'][-1]:.6g} s, "
+                             f"before {stop:.6g} s")
+        readings = []
+        for segment in self.segments[self.read:]:
+            reading = read_state(data, segment.stop - WINDOW, segment.stop)
+            if reading.problems:
+                raise SpiceError(f"{self.name}: channel not in its working state at "
+                                 f"{segment.stop * 1e6:.0f} us: " + "; ".join(reading.problems))
+            readings.append(reading)
+        self.read = len(self.segments)
+        return readings
+
+    def close(self):
+        if self.process is None:
+            return
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        except (OSError, subprocess.TimeoutExpired):
+            self.process.kill()
+        self.process = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def _alter_sources(self):
+        """Piecewise-linear levels for the code pins, RST and sensor switches."""
+        first = self.segments[0]
+        rst = [(0.0, 1.0), (RESET_START, 1.0), (RESET_START + EDGE, 0.0)]
+        pins = {name: [(0.0, float(level))] for name, level in first.codes.pins().items()}
+        signs = self.sensor.signs(first.level)
+        switches = {}
+        for index, sign in enumerate(signs):
+            switches[f"p{index}"] = [(0.0, float(sign > 0))]
+            switches[f"n{index}"] = [(0.0, float(sign < 0))]
+        for segment in self.segments[1:]:
+            edge = segment.start
+            if segment.reset:
+                rst += [(edge, 0.0), (edge + EDGE, 1.0),
+                        (edge + RESET_TIME, 1.0), (edge + RESET_TIME + EDGE, 0.0)]
+            for name, level in segment.codes.pins().items():
+                _step(pins[name], edge, float(level))
+            for index, sign in enumerate(self.sensor.signs(segment.level)):
+                _step(switches[f"p{index}"], edge, float(sign > 0))
+                _step(switches[f"n{index}"], edge, float(sign < 0))
+        supply = f"{self._vdd():.6g}"
+        commands = [f"alter @v.x1.vrst[pwl] = {pwl(_scaled(rst, supply))}"]
+        for name in CODE_SOURCES:
+            commands.append(f"alter @v.x1.v{name}[pwl] = {pwl(_scaled(pins[name], supply))}")
+        for name, points in switches.items():
+            commands.append(f"alter @v{name}[pwl] = {pwl(_hold_end(points))}")
+        self._send(commands)
+
+    def _vdd(self):
+        match = re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", self.header.read_text())
+        if not match:
+            raise SpiceError(f"{self.header}: no .param vdd line")
+        return float(match.group(1))
+
+    def _start(self):
+        deck = self.folder / f"{self.name}.sp"
+        deck.write_text(self.deck())
+        self.log = open(self.folder / f"{self.name}.log", "w")
+        self.process = subprocess.Popen(
+            ["stdbuf", "-oL", "ngspice", "-p", deck.name], cwd=self.folder,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+            text=True, bufsize=1)
+        threading.Thread(target=self._pump, daemon=True).start()
+
+    def _pump(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def _send(self, commands):
+        """Send commands and wait for ngspice to finish them; fail on any error."""
+        self.count += 1
+        marker = f"@@done{self.count}"
+        text = "\n".join(commands + [f"echo {marker}"]) + "\n"
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except OSError as error:
+            raise SpiceError(f"{self.name}: ngspice is gone: {error}") from error
+        while True:
+            try:
+                line = self.lines.get(timeout=TIMEOUT)
+            except queue.Empty:
+                self.process.kill()
+                raise SpiceError(f"{self.name}: ngspice gave no answer in {TIMEOUT} s") from None
+            if line is None:
+                raise SpiceError(f"{self.name}: ngspice exited; see {self.log.name}")
+            self.log.write(line)
+            self.log.flush()
+            if line.strip() == marker:
+                return
+            if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "aborted" in line \
+                    or "Timestep too small" in line:
+                raise SpiceError(f"{self.name}: {line.strip()}")
+
+
+def _step(points, edge, level):
+    if points[-1][1] != level:
+        points += [(edge, points[-1][1]), (edge + EDGE, level)]
+
+
+def _scaled(points, supply):
+    return _hold_end([(time, level * float(supply)) for time, level in points])
+
+
+def _hold_end(points):
+    """A last point far out, so the level holds to the end of the run."""
+    return points + [(TSTOP, points[-1][1])]
 
 
 def differential(data):
@@ -185,16 +366,27 @@ def differential(data):
 
 
 class Channel:
-    """The channel as the trim sees it: codes and imbalance in, volts out."""
+    """The channel as the trim sees it: codes and imbalance in, volts out.
 
-    def __init__(self, simulator, tstop=300e-6, window=50e-6):
-        self.simulator = simulator
-        self.tstop = tstop
-        self.window = window
+    Each request is held in one running session. A change of codes restarts
+    the channel with RST, as the control logic does, and is read after
+    settle_reset; a change of the sensor alone is read after settle_step.
+    """
+
+    def __init__(self, session, settle_first, settle_step, settle_reset):
+        self.session = session
+        self.settle_first = settle_first
+        self.settle_step = settle_step
+        self.settle_reset = settle_reset
 
     def measure(self, requests):
-        runs = [Run(codes, imbalance, self.tstop) for codes, imbalance in requests]
-        results = self.simulator.run(runs)
-        start = self.tstop - self.window
-        return [measure.window_mean(data["time"], differential(data), start, self.tstop)
-                for data in results]
+        for codes, level in requests:
+            segments = self.session.segments
+            if not segments:
+                duration = RESET_START + self.settle_first
+            elif codes != segments[-1].codes:
+                duration = RESET_TIME + self.settle_reset
+            else:
+                duration = self.settle_step
+            self.session.hold(codes, level, duration)
+        return [reading.value for reading in self.session.advance()]

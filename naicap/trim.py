@@ -12,8 +12,11 @@ GAIN_MAX = 2**GAIN_BITS - 1
 OFS_MAX = 2**OFS_BITS - 1
 MID_GAIN = 15
 STEP_FF = 20.0
-PROBE_OFS = 8
+NOMINAL_LSB_FF = 2.3
+MIN_PROBE = 4
+PROBE_UNITS = 8
 GAIN_ROUNDS = 3
+TIE = 0.05
 
 
 class TrimError(RuntimeError):
@@ -85,19 +88,28 @@ def clamp_gain(code):
     return min(max(code, 0), GAIN_MAX)
 
 
-def gain_candidates(predicted):
-    """The rounded code and its nearer neighbour, clamped to the array."""
-    nearest = round_half_up(predicted)
-    other = nearest + 1 if predicted > nearest else nearest - 1
-    clamped = not 0 <= predicted <= GAIN_MAX
-    return sorted({clamp_gain(nearest), clamp_gain(other)}), clamped
-
-
 def pick_closest(sensitivities, target=TARGET_MV_PER_FF):
     """The code whose measured sensitivity lies nearest the target."""
     if not sensitivities:
         raise TrimError("no candidate was measured")
     return min(sorted(sensitivities), key=lambda code: abs(sensitivities[code] - target))
+
+
+def next_candidate(measured, best):
+    """The code to measure next, or None when the best is known.
+
+    The code predicted from the best one is measured if it is new; when
+    that prediction lies within TIE of half-way to a neighbour, the
+    neighbour is measured too, since the gain may bend with the code.
+    """
+    predicted = predict_gain(measured[best], best)
+    following = clamp_gain(round_half_up(predicted))
+    if following not in measured:
+        return following
+    neighbour = clamp_gain(best + (1 if predicted > best else -1))
+    if abs(predicted - best) >= 0.5 - TIE and neighbour not in measured:
+        return neighbour
+    return None
 
 
 def offset_units(zero_ff, lsb_ff):
@@ -113,6 +125,8 @@ class TrimResult:
     sensitivity_mv_per_ff: float
     lsb_ff: float
     predicted_gain: float
+    mid_sensitivity_mv_per_ff: float = 0.0
+    mid_offsets_ff: tuple = ()
     candidates: dict = field(default_factory=dict)
     gain_clamped: bool = False
     offset_clamped: bool = False
@@ -122,70 +136,80 @@ class TrimResult:
         return self.gain_clamped or self.offset_clamped
 
 
-def trim(channel, imbalance_ff=0.0, step_ff=STEP_FF):
+def probe_units(offset_ff):
+    """Offset units for the first run at a candidate gain.
+
+    They aim at the nominal LSB, pushed to at least MIN_PROBE units so
+    that the run also measures the real LSB; the final code comes from
+    that measurement, never from the nominal value.
+    """
+    units = -offset_ff / NOMINAL_LSB_FF
+    if abs(units) < MIN_PROBE:
+        units += PROBE_UNITS if units >= 0 else -PROBE_UNITS
+    return units
+
+
+def trim(channel, imbalance_ff=0.0, step_ff=STEP_FF, mid_step_ff=None):
     """Choose gain and offset codes from runs at zero and at a known step.
 
     channel.measure(requests) takes a list of (Codes, imbalance in fF) and
     returns the differential outputs in volts, at the trim conditions.
+    The first two runs are at mid code, at zero and at mid_step_ff; the
+    others at step_ff.
     """
+    mid_step_ff = step_ff if mid_step_ff is None else mid_step_ff
     mid = Codes(gain=MID_GAIN)
-    probe = Codes(gain=MID_GAIN, osign=0, ofs=PROBE_OFS)
 
-    # measure at mid code: zero, step and offset probe
-    zero, step, probed = _measure(channel, [
-        (mid, imbalance_ff),
-        (mid, imbalance_ff + step_ff),
-        (probe, imbalance_ff),
-    ])
-    sensitivity = (step - zero) / step_ff * 1e3
-    predicted = predict_gain(sensitivity, MID_GAIN)
-    candidates, gain_clamped = gain_candidates(predicted)
-    lsb_ff = (probed - zero) * 1e3 / sensitivity / PROBE_OFS
-    units = offset_units(zero * 1e3 / sensitivity, lsb_ff)
+    # measure at mid code: zero and step
+    zero, stepped = _measure(channel, [(mid, imbalance_ff), (mid, imbalance_ff + mid_step_ff)])
+    mid_sensitivity = _sensitivity(zero, stepped, mid_step_ff, MID_GAIN)
+    mid_offset = zero * 1e3 / mid_sensitivity
+    predicted = predict_gain(mid_sensitivity, MID_GAIN)
+    gain_clamped = not 0 <= predicted <= GAIN_MAX
+    codes, _ = codes_from_signed(clamp_gain(round_half_up(predicted)), probe_units(mid_offset))
 
-    # measure the predicted code and its neighbour, then predict again
+    # measure the predicted code with an offset probe, then predict again
     # from the best code so far, because the gain bends with the code
     measured = {}
     residual = {}
+    lsb_ff = None
+    units = None
     for _ in range(GAIN_ROUNDS):
-        fresh = [code for code in candidates if code not in measured]
-        if not fresh:
-            break
-        requests = []
-        for code in fresh:
-            codes, _ = codes_from_signed(code, units)
-            requests += [(codes, imbalance_ff), (codes, imbalance_ff + step_ff)]
-        readings = _measure(channel, requests)
-        for index, code in enumerate(fresh):
-            zero_k, step_k = readings[2 * index], readings[2 * index + 1]
-            measured[code] = (step_k - zero_k) / step_ff * 1e3
-            if measured[code] <= 0:
-                raise TrimError(f"sensitivity {measured[code]:.4g} mV/fF at code {code}")
-            residual[code] = zero_k * 1e3 / measured[code]
+        zero_k, step_k = _measure(channel, [(codes, imbalance_ff), (codes, imbalance_ff + step_ff)])
+        measured[codes.gain] = _sensitivity(zero_k, step_k, step_ff, codes.gain)
+        offset_k = zero_k * 1e3 / measured[codes.gain]
+        residual[codes.gain] = (codes.signed_offset, offset_k)
+        if lsb_ff is None:
+            lsb_ff = (offset_k - mid_offset) / codes.signed_offset
+            units = codes.signed_offset + offset_units(offset_k, lsb_ff)
         best = pick_closest(measured)
-        candidates = [clamp_gain(round_half_up(predict_gain(measured[best], best)))]
+        following = next_candidate(measured, best)
+        if following is None:
+            break
+        codes, _ = codes_from_signed(following, units)
     gain = pick_closest(measured)
 
     # correct the offset code by what is left at the chosen gain
-    applied = codes_from_signed(gain, units)[0].signed_offset
-    final_units = applied + offset_units(residual[gain], lsb_ff)
-    codes, offset_clamped = codes_from_signed(gain, final_units)
+    applied, offset = residual[gain]
+    codes, offset_clamped = codes_from_signed(gain, applied + offset_units(offset, lsb_ff))
     return TrimResult(
         codes=codes,
         sensitivity_mv_per_ff=measured[gain],
         lsb_ff=lsb_ff,
         predicted_gain=predicted,
+        mid_sensitivity_mv_per_ff=mid_sensitivity,
+        mid_offsets_ff=(mid_offset, stepped * 1e3 / mid_sensitivity),
         candidates=measured,
         gain_clamped=gain_clamped,
         offset_clamped=offset_clamped,
     )
 
 
-def offset_trim(channel, gain, lsb_ff, sensitivity_mv_per_ff, imbalance_ff):
-    """Offset codes for another sensor imbalance at a chosen gain code."""
-    (zero,) = _measure(channel, [(Codes(gain=gain), imbalance_ff)])
-    units = offset_units(zero * 1e3 / sensitivity_mv_per_ff, lsb_ff)
-    return codes_from_signed(gain, units)
+def _sensitivity(zero, stepped, step_ff, code):
+    sensitivity = (stepped - zero) / step_ff * 1e3
+    if sensitivity <= 0:
+        raise TrimError(f"sensitivity {sensitivity:.4g} mV/fF at code {code}")
+    return sensitivity
 
 
 def _measure(channel, requests):

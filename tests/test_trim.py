@@ -52,7 +52,7 @@ def test_gain_pick_matches_full_search(k_mv):
     print(f"k={k_mv} code={result.codes.gain} search={full_search(channel)}")
     assert result.codes.gain == full_search(channel)
     assert result.sensitivity_mv_per_ff == pytest.approx(channel.sensitivity(result.codes.gain))
-    assert channel.runs == 7
+    assert channel.runs <= 6
 
 
 @pytest.mark.parametrize("bend", [-4e-4, 3e-4])
@@ -121,10 +121,22 @@ def test_pick_closest_in_both_orders(order):
     assert picked == 15
 
 
-def test_offset_other_imbalance():
-    channel = SyntheticChannel(k_mv=140.0, offset_ff=1.5)
-    codes, clamped = trim.offset_trim(channel, 15, 2.3, 2.0, -30.0)
-    assert (codes.osign, codes.ofs, clamped) == (0, 12, False)
+def test_mid_step_gives_the_other_die():
+    channel = SyntheticChannel(k_mv=140.0, offset_ff=1.5, lsb_ff=2.2)
+    result = trim.trim(channel, imbalance_ff=30.0, mid_step_ff=-60.0)
+    assert result.mid_sensitivity_mv_per_ff == pytest.approx(2.0)
+    assert result.mid_offsets_ff == pytest.approx((31.5, -28.5))
+    units = trim.offset_units(result.mid_offsets_ff[1], result.lsb_ff)
+    codes, clamped = trim.codes_from_signed(result.codes.gain, units)
+    assert (codes.osign, codes.ofs, clamped) == (0, 13, False)
+
+
+@pytest.mark.parametrize("offset_ff", [0.0, 3.0, -3.0])
+def test_small_offset_still_measures_the_lsb(offset_ff):
+    channel = SyntheticChannel(k_mv=140.0, offset_ff=offset_ff, lsb_ff=2.45)
+    result = trim.trim(channel)
+    assert result.lsb_ff == pytest.approx(2.45)
+    assert abs(offset_ff + result.codes.signed_offset * 2.45) <= 1.225 + 1e-9
 
 
 class BrokenChannel:

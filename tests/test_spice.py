@@ -1,0 +1,106 @@
+"""Tests of the channel sessions' sensor, timing and state checks."""
+
+import numpy as np
+import pytest
+
+from naicap import spice
+from naicap.trim import Codes
+
+
+def test_sensor_levels_keep_the_sum():
+    sensor = spice.Sensor(10.0, [30.0, 10.0])
+    assert sensor.signs(30.0) == (1, -1)
+    assert sensor.signs(50.0) == (1, 1)
+    assert sensor.signs(-30.0) == (-1, -1)
+    assert sensor.signs(-10.0) == (-1, 1)
+    assert sensor.switched_ff == 40.0
+
+
+def test_sensor_refuses_a_level_it_cannot_reach():
+    with pytest.raises(spice.SpiceError):
+        spice.Sensor(10.0, [30.0, 10.0]).signs(20.0)
+
+
+def test_sensor_elements_switch_one_capacitor_of_each_pair():
+    lines = spice.Sensor(0.0, [25.0]).elements()
+    assert "csp0 car ssp0 25f" in lines and "csn0 car ssn0 25f" in lines
+    assert "sp0 ssp0 inp ctlp0 0 sensorswitch" in lines
+    assert "sn0 ssn0 inn ctln0 0 sensorswitch" in lines
+
+
+def working(time, **levels):
+    values = {"v(outp)": 0.45, "v(outn)": 0.40, "v(x1.xdut.cap)": 0.76,
+              "v(x1.xdut.can)": 0.74, "v(inp)": 0.745, "v(inn)": 0.745,
+              "v(x1.vcm)": 0.75, "v(vdd)": 1.2}
+    values.update(levels)
+    data = {"time": time}
+    for name, value in values.items():
+        data[name] = np.full_like(time, value)
+    return data
+
+
+def test_reading_is_the_window_mean_of_the_difference():
+    time = np.linspace(0, 100e-6, 1001)
+    data = working(time)
+    data["v(outp)"] = 0.45 + np.where(time > 50e-6, 0.02, 0.0)
+    reading = spice.read_state(data, 80e-6, 90e-6)
+    assert reading.value == pytest.approx(0.07)
+    assert reading.output_cm == pytest.approx(0.435)
+    assert reading.problems == []
+    early = spice.read_state(data, 30e-6, 40e-6)
+    assert early.value == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("levels,words", [
+    ({"v(outp)": 1.19, "v(outn)": 1.19}, "output common mode"),
+    ({"v(x1.xdut.cap)": 1.15}, "OTA outputs"),
+    ({"v(x1.xdut.can)": 0.05}, "OTA outputs"),
+    ({"v(inp)": 0.49, "v(inn)": 0.49}, "summing nodes"),
+])
+def test_broken_states_are_named(levels, words):
+    time = np.linspace(0, 100e-6, 101)
+    reading = spice.read_state(working(time, **levels), 80e-6, 90e-6)
+    assert any(words in problem for problem in reading.problems)
+
+
+def test_window_outside_the_run_fails():
+    time = np.linspace(0, 50e-6, 51)
+    with pytest.raises((spice.SpiceError, spice.measure.MeasureError)):
+        spice.read_state(working(time), 80e-6, 90e-6)
+
+
+class Recorder:
+    """Stands in for a session: keeps the segments and reads their levels."""
+
+    def __init__(self):
+        self.segments = []
+        self.read = 0
+
+    def hold(self, codes, level, duration):
+        start = self.segments[-1].stop if self.segments else 0.0
+        reset = bool(self.segments) and codes != self.segments[-1].codes
+        self.segments.append(spice.Segment(codes, level, start, start + duration, reset))
+
+    def advance(self):
+        fresh = self.segments[self.read:]
+        self.read = len(self.segments)
+        return [spice.Reading(segment.level * 2e-3, 0.4, 0.7, 0.8, 0.0, 1.2) for segment in fresh]
+
+
+def test_channel_times_each_kind_of_change():
+    recorder = Recorder()
+    channel = spice.Channel(recorder, settle_first=100e-6, settle_step=50e-6, settle_reset=30e-6)
+    mid, other = Codes(gain=15), Codes(gain=9, ofs=3)
+    values = channel.measure([(mid, 30.0), (mid, -30.0), (other, 30.0), (other, 50.0)])
+    assert values == pytest.approx([0.06, -0.06, 0.06, 0.1])
+    durations = [segment.stop - segment.start for segment in recorder.segments]
+    assert durations == pytest.approx([spice.RESET_START + 100e-6, 50e-6,
+                                       spice.RESET_TIME + 30e-6, 50e-6])
+    assert [segment.reset for segment in recorder.segments] == [False, False, True, False]
+
+
+def test_steps_hold_until_the_edge():
+    points = [(0.0, 0.0)]
+    spice._step(points, 100e-6, 1.0)
+    spice._step(points, 200e-6, 1.0)
+    assert points == [(0.0, 0.0), (100e-6, 0.0), (100e-6 + spice.EDGE, 1.0)]
