@@ -222,19 +222,3 @@ C {lab_pin.sym} 580 1600 0 0 {name=l138 sig_type=std_logic lab=VBP2}
 C {lab_pin.sym} 620 1630 0 0 {name=l139 sig_type=std_logic lab=CMY}
 C {lab_pin.sym} 620 1600 0 0 {name=l140 sig_type=std_logic lab=VDD}
 T {cascode, gives MPY the Vds of MPC} 540 1650 0 0 0.2 0.2 {}
-C {capa.sym} 0 2000 0 0 {name=CWFP m=1 value=5f}
-C {lab_pin.sym} 0 1970 0 0 {name=l141 sig_type=std_logic lab=FP}
-C {lab_pin.sym} 0 2030 0 0 {name=l142 sig_type=std_logic lab=VSS}
-T {estimated wire load} -60 2050 0 0 0.2 0.2 {}
-C {capa.sym} 300 2000 0 0 {name=CWFN m=1 value=5f}
-C {lab_pin.sym} 300 1970 0 0 {name=l143 sig_type=std_logic lab=FN}
-C {lab_pin.sym} 300 2030 0 0 {name=l144 sig_type=std_logic lab=VSS}
-T {estimated wire load} 240 2050 0 0 0.2 0.2 {}
-C {capa.sym} 600 2000 0 0 {name=CWOP m=1 value=10f}
-C {lab_pin.sym} 600 1970 0 0 {name=l145 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 600 2030 0 0 {name=l146 sig_type=std_logic lab=VSS}
-T {estimated wire load} 540 2050 0 0 0.2 0.2 {}
-C {capa.sym} 900 2000 0 0 {name=CWON m=1 value=10f}
-C {lab_pin.sym} 900 1970 0 0 {name=l147 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 900 2030 0 0 {name=l148 sig_type=std_logic lab=VSS}
-T {estimated wire load} 840 2050 0 0 0.2 0.2 {}
