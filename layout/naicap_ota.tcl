@@ -4,8 +4,9 @@ units microns
 snap internal
 drc off
 set cell naicap_ota
-load $cell -silent
-cellname delete $cell
+
+# start from an empty cell, never from a .mag left by an earlier run
+file delete -force $cell.mag
 load $cell -silent
 box 0um 0um 0um 0um
 
@@ -142,7 +143,7 @@ proc draw_unit {name type wf l nf drain gate source cx y} {
     set params [dict merge [sg13g2::${gen}_defaults] [list w $wf l $l nf $nf \
         guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 doports 0]]
     box [snap5 $cx]um [snap5 $y]um [snap5 $cx]um [snap5 $y]um
-    puts "unit $name $gen w=$wf l=$l nf=$nf at $cx $y"
+    puts "placing $name: $gen w=$wf l=$l nf=$nf"
     magic::gencell sg13g2::$gen $name {*}$params
     select cell $name
     set def [instance list celldef $name]
@@ -345,6 +346,5 @@ puts "naicap_ota: [llength $labelled] ports labelled, cell [format %.1f [expr {$
 
 # write the cell
 select top cell
-save $cell
 gds write $cell
 quit -noprompt
