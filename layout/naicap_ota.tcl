@@ -51,6 +51,9 @@ array set device {
 
 # rows from the bottom: device and fingers of each unit, D for a dummy finger
 set pair {M1 M2 M2 M1 M1 M2 M2 M1}
+# Thirteen fingers a side cannot share one centroid in a single row. The second
+# half mirrors the first with the sides swapped, which leaves the two centroids
+# 0.08 finger pitches apart.
 set fold {A B B A A B B A A B B A A B B A A B B A A B B A A B}
 set rows {}
 lappend rows {n {MTAIL 7 MTAIL 7}}
