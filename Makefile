@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 PYTHON ?= python3
 
-.PHONY: all python netlist test signoff typical mismatch settle report plots creep clean
+.PHONY: all python netlist layout test signoff typical mismatch settle report plots creep clean
 
 all: netlist
 
@@ -20,12 +20,24 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -qi '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+
+layout: $(LAYOUTS)
+
+# Draw one cell with its Magic script; the script writes build/layout/CELL.gds.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null
+	@test -s $@ || { echo "no layout in $@"; exit 1; }
+
 # Python packages of the trim, the measurements and the tests
 python:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Run the channel at the typical corner.
-typical: python netlist
+typical: python netlist layout
 	signoff sim signoff/naicap.toml channel --corner tt
 
 test: python netlist
@@ -33,10 +45,10 @@ test: python netlist
 
 # Trim of 30 fixed-seed mismatch samples at the typical corner, held over
 # supply and temperature. Its result is recorded in the datasheet.
-mismatch: python netlist
+mismatch: python netlist layout
 	signoff sim signoff/naicap.toml trim --corner tt --samples 30
 
-signoff: netlist
+signoff: netlist layout
 	signoff run signoff/naicap.toml
 
 # Copy the last sign-off's table into the documents; RUN names the run.
@@ -50,13 +62,13 @@ plots:
 
 # Long run: full-scale imbalance for 4 ms at the typical corner, for the
 # creep of the input common mode. Its result is recorded in the design review.
-creep: netlist
+creep: netlist layout
 	signoff sim benches/long.toml creep --corner tt
 
 # Long run: one trim point read with the trim bench's settling and again
 # with 400 us a segment, at the slowest corner and the held point of the
 # coldest supply. Its result is recorded in the design review.
-settle: python netlist
+settle: python netlist layout
 	signoff sim benches/long.toml settle --corner slow_cold
 
 clean:
