@@ -57,6 +57,7 @@ def report_trim(result, label):
     report(f"trim_sensitivity_{label}", result.sensitivity_mv_per_ff)
     report("lsb_ff", result.lsb_ff)
     report("predicted_gain", result.predicted_gain)
+    report("codes_measured", len(result.candidates))
     report("gain_clamped", int(result.gain_clamped))
     report("offset_clamped", int(result.offset_clamped))
 

@@ -15,7 +15,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from naicap import measure  # noqa: E402
+from naicap import measure, spice  # noqa: E402
 
 SPEC = Path("build/signoff/naicap/spec")
 OUT = Path("doc")
@@ -37,12 +37,12 @@ def finish(fig, axis, name, title, xlabel, ylabel):
 
 
 def staircase(spec):
-    folder = spec / "linearity" / "tt_temp_85" / "held"
-    data = measure.read_wrdata(folder / "run001.txt", ["v(outp)", "v(outn)", "v(x1.xdut.cap)", "v(x1.xdut.can)"])
+    folder = spec / "linearity" / "tt_temp_85"
+    data = measure.read_wrdata(folder / "held.txt", spice.PROBES)
     time = data["time"] * 1e3
     fig, axis = plt.subplots(**FIGURE)
     axis.plot(time, (data["v(outp)"] - data["v(outn)"]) * 1e3, lw=0.8)
-    finish(fig, axis, "staircase.png", "Imbalance -25, -50, 0, +50, +25 fF after trim, tt at 85 C",
+    finish(fig, axis, "staircase.png", "Imbalance -50 to +50 fF in steps of 25 fF after trim, tt at 85 C",
            "time (ms)", "OUTP - OUTN (mV)")
 
 

@@ -16,7 +16,7 @@ NOMINAL_LSB_FF = 2.3
 MIN_PROBE = 4
 PROBE_UNITS = 8
 GAIN_ROUNDS = 3
-TIE = 0.05
+TIE = 0.02
 
 
 class TrimError(RuntimeError):
