@@ -13,12 +13,17 @@ all: netlist
 netlist: $(NETLISTS)
 
 # Netlist one leaf cell as a subcircuit.
-# xschem can exit 0 without writing a netlist, so the result is checked.
+# xschem can exit 0 without writing a netlist, or with a symbol it could not
+# find, so the result is checked.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -qi '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@"; rm -f $@; exit 1; }
+
+# bit slices drawn once and placed in their arrays
+build/xschem/naicap_inject.spice: xschem/naicap_ofsslice.sch xschem/naicap_ofsslice.sym
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
