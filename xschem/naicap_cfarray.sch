@@ -1,363 +1,329 @@
-v {xschem version=3.4.8RC file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -360 0 0 {name=p1 lab=INP}
-C {iopin.sym} -400 -320 0 0 {name=p2 lab=INN}
-C {iopin.sym} -400 -280 0 0 {name=p3 lab=OUTP}
-C {iopin.sym} -400 -240 0 0 {name=p4 lab=OUTN}
-C {ipin.sym} -400 -200 0 0 {name=p5 lab=VCM}
-C {ipin.sym} -400 -160 0 0 {name=p6 lab=GAIN4}
-C {ipin.sym} -400 -120 0 0 {name=p7 lab=GAIN3}
-C {ipin.sym} -400 -80 0 0 {name=p8 lab=GAIN2}
-C {ipin.sym} -400 -40 0 0 {name=p9 lab=GAIN1}
-C {ipin.sym} -400 0 0 0 {name=p10 lab=GAIN0}
-C {iopin.sym} -400 40 0 0 {name=p11 lab=VDD}
-C {iopin.sym} -400 80 0 0 {name=p12 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CFP model=cap_cmim w=1.14u l=1.15u m=55 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=INP}
-C {lab_pin.sym} 0 30 0 0 {name=l2 lab=OUTN}
-T {55 fixed units, 118.3 fF} 30 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CFN model=cap_cmim w=1.14u l=1.15u m=55 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l3 lab=INN}
-C {lab_pin.sym} 1200 30 0 0 {name=l4 lab=OUTP}
-T {55 fixed units, 118.3 fF} 1230 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CP4 model=cap_cmim w=1.14u l=1.15u m=16 spiceprefix=X}
-C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=INP}
-C {lab_pin.sym} 200 30 0 0 {name=l6 lab=BP4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MNP4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 270 0 0 {name=l7 lab=OUTN}
-C {lab_pin.sym} 180 300 0 0 {name=l8 lab=G4}
-C {lab_pin.sym} 220 330 0 0 {name=l9 lab=BP4}
-C {lab_pin.sym} 220 300 0 0 {name=l10 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=MPP4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 530 0 0 {name=l11 lab=OUTN}
-C {lab_pin.sym} 180 500 0 0 {name=l12 lab=GB4}
-C {lab_pin.sym} 220 470 0 0 {name=l13 lab=BP4}
-C {lab_pin.sym} 220 500 0 0 {name=l14 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 700 0 0 {name=MNCP4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 670 0 0 {name=l15 lab=VCM}
-C {lab_pin.sym} 180 700 0 0 {name=l16 lab=GB4}
-C {lab_pin.sym} 220 730 0 0 {name=l17 lab=BP4}
-C {lab_pin.sym} 220 700 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=MPCP4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 930 0 0 {name=l19 lab=VCM}
-C {lab_pin.sym} 180 900 0 0 {name=l20 lab=G4}
-C {lab_pin.sym} 220 870 0 0 {name=l21 lab=BP4}
-C {lab_pin.sym} 220 900 0 0 {name=l22 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CP3 model=cap_cmim w=1.14u l=1.15u m=8 spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 0 {name=l23 lab=INP}
-C {lab_pin.sym} 400 30 0 0 {name=l24 lab=BP3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MNP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 270 0 0 {name=l25 lab=OUTN}
-C {lab_pin.sym} 380 300 0 0 {name=l26 lab=G3}
-C {lab_pin.sym} 420 330 0 0 {name=l27 lab=BP3}
-C {lab_pin.sym} 420 300 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=MPP3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 530 0 0 {name=l29 lab=OUTN}
-C {lab_pin.sym} 380 500 0 0 {name=l30 lab=GB3}
-C {lab_pin.sym} 420 470 0 0 {name=l31 lab=BP3}
-C {lab_pin.sym} 420 500 0 0 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=MNCP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 670 0 0 {name=l33 lab=VCM}
-C {lab_pin.sym} 380 700 0 0 {name=l34 lab=GB3}
-C {lab_pin.sym} 420 730 0 0 {name=l35 lab=BP3}
-C {lab_pin.sym} 420 700 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MPCP3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 930 0 0 {name=l37 lab=VCM}
-C {lab_pin.sym} 380 900 0 0 {name=l38 lab=G3}
-C {lab_pin.sym} 420 870 0 0 {name=l39 lab=BP3}
-C {lab_pin.sym} 420 900 0 0 {name=l40 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CP2 model=cap_cmim w=1.14u l=1.15u m=4 spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l41 lab=INP}
-C {lab_pin.sym} 600 30 0 0 {name=l42 lab=BP2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MNP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 270 0 0 {name=l43 lab=OUTN}
-C {lab_pin.sym} 580 300 0 0 {name=l44 lab=G2}
-C {lab_pin.sym} 620 330 0 0 {name=l45 lab=BP2}
-C {lab_pin.sym} 620 300 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MPP2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 530 0 0 {name=l47 lab=OUTN}
-C {lab_pin.sym} 580 500 0 0 {name=l48 lab=GB2}
-C {lab_pin.sym} 620 470 0 0 {name=l49 lab=BP2}
-C {lab_pin.sym} 620 500 0 0 {name=l50 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 700 0 0 {name=MNCP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 670 0 0 {name=l51 lab=VCM}
-C {lab_pin.sym} 580 700 0 0 {name=l52 lab=GB2}
-C {lab_pin.sym} 620 730 0 0 {name=l53 lab=BP2}
-C {lab_pin.sym} 620 700 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=MPCP2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 930 0 0 {name=l55 lab=VCM}
-C {lab_pin.sym} 580 900 0 0 {name=l56 lab=G2}
-C {lab_pin.sym} 620 870 0 0 {name=l57 lab=BP2}
-C {lab_pin.sym} 620 900 0 0 {name=l58 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CP1 model=cap_cmim w=1.14u l=1.15u m=2 spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l59 lab=INP}
-C {lab_pin.sym} 800 30 0 0 {name=l60 lab=BP1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MNP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 270 0 0 {name=l61 lab=OUTN}
-C {lab_pin.sym} 780 300 0 0 {name=l62 lab=G1}
-C {lab_pin.sym} 820 330 0 0 {name=l63 lab=BP1}
-C {lab_pin.sym} 820 300 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 500 0 0 {name=MPP1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 530 0 0 {name=l65 lab=OUTN}
-C {lab_pin.sym} 780 500 0 0 {name=l66 lab=GB1}
-C {lab_pin.sym} 820 470 0 0 {name=l67 lab=BP1}
-C {lab_pin.sym} 820 500 0 0 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MNCP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 670 0 0 {name=l69 lab=VCM}
-C {lab_pin.sym} 780 700 0 0 {name=l70 lab=GB1}
-C {lab_pin.sym} 820 730 0 0 {name=l71 lab=BP1}
-C {lab_pin.sym} 820 700 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=MPCP1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 930 0 0 {name=l73 lab=VCM}
-C {lab_pin.sym} 780 900 0 0 {name=l74 lab=G1}
-C {lab_pin.sym} 820 870 0 0 {name=l75 lab=BP1}
-C {lab_pin.sym} 820 900 0 0 {name=l76 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CP0 model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l77 lab=INP}
-C {lab_pin.sym} 1000 30 0 0 {name=l78 lab=BP0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MNP0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 0 {name=l79 lab=OUTN}
-C {lab_pin.sym} 980 300 0 0 {name=l80 lab=G0}
-C {lab_pin.sym} 1020 330 0 0 {name=l81 lab=BP0}
-C {lab_pin.sym} 1020 300 0 0 {name=l82 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 500 0 0 {name=MPP0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 530 0 0 {name=l83 lab=OUTN}
-C {lab_pin.sym} 980 500 0 0 {name=l84 lab=GB0}
-C {lab_pin.sym} 1020 470 0 0 {name=l85 lab=BP0}
-C {lab_pin.sym} 1020 500 0 0 {name=l86 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 700 0 0 {name=MNCP0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 670 0 0 {name=l87 lab=VCM}
-C {lab_pin.sym} 980 700 0 0 {name=l88 lab=GB0}
-C {lab_pin.sym} 1020 730 0 0 {name=l89 lab=BP0}
-C {lab_pin.sym} 1020 700 0 0 {name=l90 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 900 0 0 {name=MPCP0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 930 0 0 {name=l91 lab=VCM}
-C {lab_pin.sym} 980 900 0 0 {name=l92 lab=G0}
-C {lab_pin.sym} 1020 870 0 0 {name=l93 lab=BP0}
-C {lab_pin.sym} 1020 900 0 0 {name=l94 lab=VDD}
-T {units of 2.15 fF, bits weigh 16 8 4 2 1} 230 60 0 0 0.25 0.25 {}
-T {to output when the bit is 1} 230 360 0 0 0.25 0.25 {}
-T {to VCM when the bit is 0} 230 760 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CN4 model=cap_cmim w=1.14u l=1.15u m=16 spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 0 {name=l95 lab=INN}
-C {lab_pin.sym} 1400 30 0 0 {name=l96 lab=BN4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MNN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 270 0 0 {name=l97 lab=OUTP}
-C {lab_pin.sym} 1380 300 0 0 {name=l98 lab=G4}
-C {lab_pin.sym} 1420 330 0 0 {name=l99 lab=BN4}
-C {lab_pin.sym} 1420 300 0 0 {name=l100 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 500 0 0 {name=MPN4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 530 0 0 {name=l101 lab=OUTP}
-C {lab_pin.sym} 1380 500 0 0 {name=l102 lab=GB4}
-C {lab_pin.sym} 1420 470 0 0 {name=l103 lab=BN4}
-C {lab_pin.sym} 1420 500 0 0 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 700 0 0 {name=MNCN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 670 0 0 {name=l105 lab=VCM}
-C {lab_pin.sym} 1380 700 0 0 {name=l106 lab=GB4}
-C {lab_pin.sym} 1420 730 0 0 {name=l107 lab=BN4}
-C {lab_pin.sym} 1420 700 0 0 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 900 0 0 {name=MPCN4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 930 0 0 {name=l109 lab=VCM}
-C {lab_pin.sym} 1380 900 0 0 {name=l110 lab=G4}
-C {lab_pin.sym} 1420 870 0 0 {name=l111 lab=BN4}
-C {lab_pin.sym} 1420 900 0 0 {name=l112 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CN3 model=cap_cmim w=1.14u l=1.15u m=8 spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 0 {name=l113 lab=INN}
-C {lab_pin.sym} 1600 30 0 0 {name=l114 lab=BN3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MNN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 0 {name=l115 lab=OUTP}
-C {lab_pin.sym} 1580 300 0 0 {name=l116 lab=G3}
-C {lab_pin.sym} 1620 330 0 0 {name=l117 lab=BN3}
-C {lab_pin.sym} 1620 300 0 0 {name=l118 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 500 0 0 {name=MPN3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 530 0 0 {name=l119 lab=OUTP}
-C {lab_pin.sym} 1580 500 0 0 {name=l120 lab=GB3}
-C {lab_pin.sym} 1620 470 0 0 {name=l121 lab=BN3}
-C {lab_pin.sym} 1620 500 0 0 {name=l122 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 700 0 0 {name=MNCN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 670 0 0 {name=l123 lab=VCM}
-C {lab_pin.sym} 1580 700 0 0 {name=l124 lab=GB3}
-C {lab_pin.sym} 1620 730 0 0 {name=l125 lab=BN3}
-C {lab_pin.sym} 1620 700 0 0 {name=l126 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MPCN3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 930 0 0 {name=l127 lab=VCM}
-C {lab_pin.sym} 1580 900 0 0 {name=l128 lab=G3}
-C {lab_pin.sym} 1620 870 0 0 {name=l129 lab=BN3}
-C {lab_pin.sym} 1620 900 0 0 {name=l130 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=CN2 model=cap_cmim w=1.14u l=1.15u m=4 spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l131 lab=INN}
-C {lab_pin.sym} 1800 30 0 0 {name=l132 lab=BN2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MNN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 0 {name=l133 lab=OUTP}
-C {lab_pin.sym} 1780 300 0 0 {name=l134 lab=G2}
-C {lab_pin.sym} 1820 330 0 0 {name=l135 lab=BN2}
-C {lab_pin.sym} 1820 300 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 500 0 0 {name=MPN2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 530 0 0 {name=l137 lab=OUTP}
-C {lab_pin.sym} 1780 500 0 0 {name=l138 lab=GB2}
-C {lab_pin.sym} 1820 470 0 0 {name=l139 lab=BN2}
-C {lab_pin.sym} 1820 500 0 0 {name=l140 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=MNCN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 670 0 0 {name=l141 lab=VCM}
-C {lab_pin.sym} 1780 700 0 0 {name=l142 lab=GB2}
-C {lab_pin.sym} 1820 730 0 0 {name=l143 lab=BN2}
-C {lab_pin.sym} 1820 700 0 0 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 900 0 0 {name=MPCN2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 930 0 0 {name=l145 lab=VCM}
-C {lab_pin.sym} 1780 900 0 0 {name=l146 lab=G2}
-C {lab_pin.sym} 1820 870 0 0 {name=l147 lab=BN2}
-C {lab_pin.sym} 1820 900 0 0 {name=l148 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=CN1 model=cap_cmim w=1.14u l=1.15u m=2 spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 0 {name=l149 lab=INN}
-C {lab_pin.sym} 2000 30 0 0 {name=l150 lab=BN1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MNN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 0 {name=l151 lab=OUTP}
-C {lab_pin.sym} 1980 300 0 0 {name=l152 lab=G1}
-C {lab_pin.sym} 2020 330 0 0 {name=l153 lab=BN1}
-C {lab_pin.sym} 2020 300 0 0 {name=l154 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 500 0 0 {name=MPN1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 530 0 0 {name=l155 lab=OUTP}
-C {lab_pin.sym} 1980 500 0 0 {name=l156 lab=GB1}
-C {lab_pin.sym} 2020 470 0 0 {name=l157 lab=BN1}
-C {lab_pin.sym} 2020 500 0 0 {name=l158 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=MNCN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 670 0 0 {name=l159 lab=VCM}
-C {lab_pin.sym} 1980 700 0 0 {name=l160 lab=GB1}
-C {lab_pin.sym} 2020 730 0 0 {name=l161 lab=BN1}
-C {lab_pin.sym} 2020 700 0 0 {name=l162 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MPCN1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 930 0 0 {name=l163 lab=VCM}
-C {lab_pin.sym} 1980 900 0 0 {name=l164 lab=G1}
-C {lab_pin.sym} 2020 870 0 0 {name=l165 lab=BN1}
-C {lab_pin.sym} 2020 900 0 0 {name=l166 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=CN0 model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
-C {lab_pin.sym} 2200 -30 0 0 {name=l167 lab=INN}
-C {lab_pin.sym} 2200 30 0 0 {name=l168 lab=BN0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 300 0 0 {name=MNN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 270 0 0 {name=l169 lab=OUTP}
-C {lab_pin.sym} 2180 300 0 0 {name=l170 lab=G0}
-C {lab_pin.sym} 2220 330 0 0 {name=l171 lab=BN0}
-C {lab_pin.sym} 2220 300 0 0 {name=l172 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 500 0 0 {name=MPN0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 530 0 0 {name=l173 lab=OUTP}
-C {lab_pin.sym} 2180 500 0 0 {name=l174 lab=GB0}
-C {lab_pin.sym} 2220 470 0 0 {name=l175 lab=BN0}
-C {lab_pin.sym} 2220 500 0 0 {name=l176 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 700 0 0 {name=MNCN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 670 0 0 {name=l177 lab=VCM}
-C {lab_pin.sym} 2180 700 0 0 {name=l178 lab=GB0}
-C {lab_pin.sym} 2220 730 0 0 {name=l179 lab=BN0}
-C {lab_pin.sym} 2220 700 0 0 {name=l180 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 900 0 0 {name=MPCN0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 930 0 0 {name=l181 lab=VCM}
-C {lab_pin.sym} 2180 900 0 0 {name=l182 lab=G0}
-C {lab_pin.sym} 2220 870 0 0 {name=l183 lab=BN0}
-C {lab_pin.sym} 2220 900 0 0 {name=l184 lab=VDD}
-T {units of 2.15 fF, bits weigh 16 8 4 2 1} 1430 60 0 0 0.25 0.25 {}
-T {to output when the bit is 1} 1430 360 0 0 0.25 0.25 {}
-T {to VCM when the bit is 0} 1430 760 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MIP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 30 0 0 {name=l185 lab=GB4}
-C {lab_pin.sym} 2580 0 0 0 {name=l186 lab=GAIN4}
-C {lab_pin.sym} 2620 -30 0 0 {name=l187 lab=VDD}
-C {lab_pin.sym} 2620 0 0 0 {name=l188 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 200 0 0 {name=MIN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 170 0 0 {name=l189 lab=GB4}
-C {lab_pin.sym} 2580 200 0 0 {name=l190 lab=GAIN4}
-C {lab_pin.sym} 2620 230 0 0 {name=l191 lab=VSS}
-C {lab_pin.sym} 2620 200 0 0 {name=l192 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 400 0 0 {name=MBP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 430 0 0 {name=l193 lab=G4}
-C {lab_pin.sym} 2580 400 0 0 {name=l194 lab=GB4}
-C {lab_pin.sym} 2620 370 0 0 {name=l195 lab=VDD}
-C {lab_pin.sym} 2620 400 0 0 {name=l196 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 600 0 0 {name=MBN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 570 0 0 {name=l197 lab=G4}
-C {lab_pin.sym} 2580 600 0 0 {name=l198 lab=GB4}
-C {lab_pin.sym} 2620 630 0 0 {name=l199 lab=VSS}
-C {lab_pin.sym} 2620 600 0 0 {name=l200 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MIP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 30 0 0 {name=l201 lab=GB3}
-C {lab_pin.sym} 2780 0 0 0 {name=l202 lab=GAIN3}
-C {lab_pin.sym} 2820 -30 0 0 {name=l203 lab=VDD}
-C {lab_pin.sym} 2820 0 0 0 {name=l204 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=MIN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 170 0 0 {name=l205 lab=GB3}
-C {lab_pin.sym} 2780 200 0 0 {name=l206 lab=GAIN3}
-C {lab_pin.sym} 2820 230 0 0 {name=l207 lab=VSS}
-C {lab_pin.sym} 2820 200 0 0 {name=l208 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 400 0 0 {name=MBP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 430 0 0 {name=l209 lab=G3}
-C {lab_pin.sym} 2780 400 0 0 {name=l210 lab=GB3}
-C {lab_pin.sym} 2820 370 0 0 {name=l211 lab=VDD}
-C {lab_pin.sym} 2820 400 0 0 {name=l212 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 600 0 0 {name=MBN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 570 0 0 {name=l213 lab=G3}
-C {lab_pin.sym} 2780 600 0 0 {name=l214 lab=GB3}
-C {lab_pin.sym} 2820 630 0 0 {name=l215 lab=VSS}
-C {lab_pin.sym} 2820 600 0 0 {name=l216 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MIP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 30 0 0 {name=l217 lab=GB2}
-C {lab_pin.sym} 2980 0 0 0 {name=l218 lab=GAIN2}
-C {lab_pin.sym} 3020 -30 0 0 {name=l219 lab=VDD}
-C {lab_pin.sym} 3020 0 0 0 {name=l220 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 200 0 0 {name=MIN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 170 0 0 {name=l221 lab=GB2}
-C {lab_pin.sym} 2980 200 0 0 {name=l222 lab=GAIN2}
-C {lab_pin.sym} 3020 230 0 0 {name=l223 lab=VSS}
-C {lab_pin.sym} 3020 200 0 0 {name=l224 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 400 0 0 {name=MBP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 430 0 0 {name=l225 lab=G2}
-C {lab_pin.sym} 2980 400 0 0 {name=l226 lab=GB2}
-C {lab_pin.sym} 3020 370 0 0 {name=l227 lab=VDD}
-C {lab_pin.sym} 3020 400 0 0 {name=l228 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 600 0 0 {name=MBN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 570 0 0 {name=l229 lab=G2}
-C {lab_pin.sym} 2980 600 0 0 {name=l230 lab=GB2}
-C {lab_pin.sym} 3020 630 0 0 {name=l231 lab=VSS}
-C {lab_pin.sym} 3020 600 0 0 {name=l232 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=MIP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 30 0 0 {name=l233 lab=GB1}
-C {lab_pin.sym} 3180 0 0 0 {name=l234 lab=GAIN1}
-C {lab_pin.sym} 3220 -30 0 0 {name=l235 lab=VDD}
-C {lab_pin.sym} 3220 0 0 0 {name=l236 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 200 0 0 {name=MIN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 170 0 0 {name=l237 lab=GB1}
-C {lab_pin.sym} 3180 200 0 0 {name=l238 lab=GAIN1}
-C {lab_pin.sym} 3220 230 0 0 {name=l239 lab=VSS}
-C {lab_pin.sym} 3220 200 0 0 {name=l240 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 400 0 0 {name=MBP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 430 0 0 {name=l241 lab=G1}
-C {lab_pin.sym} 3180 400 0 0 {name=l242 lab=GB1}
-C {lab_pin.sym} 3220 370 0 0 {name=l243 lab=VDD}
-C {lab_pin.sym} 3220 400 0 0 {name=l244 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 600 0 0 {name=MBN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 570 0 0 {name=l245 lab=G1}
-C {lab_pin.sym} 3180 600 0 0 {name=l246 lab=GB1}
-C {lab_pin.sym} 3220 630 0 0 {name=l247 lab=VSS}
-C {lab_pin.sym} 3220 600 0 0 {name=l248 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 0 0 0 {name=MIP0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3420 30 0 0 {name=l249 lab=GB0}
-C {lab_pin.sym} 3380 0 0 0 {name=l250 lab=GAIN0}
-C {lab_pin.sym} 3420 -30 0 0 {name=l251 lab=VDD}
-C {lab_pin.sym} 3420 0 0 0 {name=l252 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 200 0 0 {name=MIN0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 170 0 0 {name=l253 lab=GB0}
-C {lab_pin.sym} 3380 200 0 0 {name=l254 lab=GAIN0}
-C {lab_pin.sym} 3420 230 0 0 {name=l255 lab=VSS}
-C {lab_pin.sym} 3420 200 0 0 {name=l256 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 400 0 0 {name=MBP0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3420 430 0 0 {name=l257 lab=G0}
-C {lab_pin.sym} 3380 400 0 0 {name=l258 lab=GB0}
-C {lab_pin.sym} 3420 370 0 0 {name=l259 lab=VDD}
-C {lab_pin.sym} 3420 400 0 0 {name=l260 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 600 0 0 {name=MBN0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 570 0 0 {name=l261 lab=G0}
-C {lab_pin.sym} 3380 600 0 0 {name=l262 lab=GB0}
-C {lab_pin.sym} 3420 630 0 0 {name=l263 lab=VSS}
-C {lab_pin.sym} 3420 600 0 0 {name=l264 lab=VSS}
-T {two inverters per bit, G and GB for both sides} 2600 700 0 0 0.25 0.25 {}
+C {iopin.sym} -700 -700 3 0 {name=p1 lab=INP}
+C {iopin.sym} 700 -700 3 0 {name=p2 lab=INN}
+C {iopin.sym} 280 -700 3 0 {name=p3 lab=OUTP}
+C {iopin.sym} -280 -700 3 0 {name=p4 lab=OUTN}
+C {ipin.sym} -1000 -600 0 0 {name=p5 lab=VCM}
+C {ipin.sym} -1000 -560 0 0 {name=p6 lab=GAIN4}
+C {ipin.sym} -1000 -520 0 0 {name=p7 lab=GAIN3}
+C {ipin.sym} -1000 -480 0 0 {name=p8 lab=GAIN2}
+C {ipin.sym} -1000 -440 0 0 {name=p9 lab=GAIN1}
+C {ipin.sym} -1000 -400 0 0 {name=p10 lab=GAIN0}
+C {iopin.sym} -1000 -360 0 0 {name=p11 lab=VDD}
+C {iopin.sym} -1000 -320 0 0 {name=p12 lab=VSS}
+N -700 -700 -700 -600 {}
+N -700 -600 -700 -300 {}
+N -700 -300 -700 0 {}
+N -700 0 -700 300 {}
+N -700 300 -700 600 {}
+N -700 600 -700 900 {}
+N -280 -700 -280 -600 {}
+N -280 -600 -280 -340 {}
+N -280 -340 -280 -40 {}
+N -280 -40 -280 260 {}
+N -280 260 -280 560 {}
+N -280 560 -280 860 {}
+C {sg13g2_pr/cap_cmim.sym} -600 -600 3 0 {name=CFP[54:0] model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
+N -700 -600 -630 -600 {}
+N -570 -600 -280 -600 {}
+T {55 fixed units, 118.3 fF} -710 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -600 -300 3 0 {name=CP4[15:0] model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
+N -700 -300 -630 -300 {}
+C {xschem/naicap_cfslice.sym} -400 -300 0 0 {name=XP4}
+N -570 -300 -460 -300 {}
+N -340 -340 -280 -340 {}
+N -400 -380 -400 -400 {}
+C {lab_pin.sym} -400 -400 0 1 {name=l1 sig_type=std_logic lab=VDD}
+N -420 -220 -420 -200 {}
+C {lab_pin.sym} -420 -200 0 0 {name=l2 sig_type=std_logic lab=VCM}
+N -380 -220 -380 -200 {}
+C {lab_pin.sym} -380 -200 0 1 {name=l3 sig_type=std_logic lab=VSS}
+T {16 units, bit 4} -700 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -600 0 3 0 {name=CP3[7:0] model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
+N -700 0 -630 0 {}
+C {xschem/naicap_cfslice.sym} -400 0 0 0 {name=XP3}
+N -570 0 -460 0 {}
+N -340 -40 -280 -40 {}
+N -400 -80 -400 -100 {}
+C {lab_pin.sym} -400 -100 0 1 {name=l4 sig_type=std_logic lab=VDD}
+N -420 80 -420 100 {}
+C {lab_pin.sym} -420 100 0 0 {name=l5 sig_type=std_logic lab=VCM}
+N -380 80 -380 100 {}
+C {lab_pin.sym} -380 100 0 1 {name=l6 sig_type=std_logic lab=VSS}
+T {8 units, bit 3} -700 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -600 300 3 0 {name=CP2[3:0] model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
+N -700 300 -630 300 {}
+C {xschem/naicap_cfslice.sym} -400 300 0 0 {name=XP2}
+N -570 300 -460 300 {}
+N -340 260 -280 260 {}
+N -400 220 -400 200 {}
+C {lab_pin.sym} -400 200 0 1 {name=l7 sig_type=std_logic lab=VDD}
+N -420 380 -420 400 {}
+C {lab_pin.sym} -420 400 0 0 {name=l8 sig_type=std_logic lab=VCM}
+N -380 380 -380 400 {}
+C {lab_pin.sym} -380 400 0 1 {name=l9 sig_type=std_logic lab=VSS}
+T {4 units, bit 2} -700 340 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -600 600 3 0 {name=CP1[1:0] model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
+N -700 600 -630 600 {}
+C {xschem/naicap_cfslice.sym} -400 600 0 0 {name=XP1}
+N -570 600 -460 600 {}
+N -340 560 -280 560 {}
+N -400 520 -400 500 {}
+C {lab_pin.sym} -400 500 0 1 {name=l10 sig_type=std_logic lab=VDD}
+N -420 680 -420 700 {}
+C {lab_pin.sym} -420 700 0 0 {name=l11 sig_type=std_logic lab=VCM}
+N -380 680 -380 700 {}
+C {lab_pin.sym} -380 700 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {2 units, bit 1} -700 640 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} -600 900 3 0 {name=CP0 model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
+N -700 900 -630 900 {}
+C {xschem/naicap_cfslice.sym} -400 900 0 0 {name=XP0}
+N -570 900 -460 900 {}
+N -340 860 -280 860 {}
+N -400 820 -400 800 {}
+C {lab_pin.sym} -400 800 0 1 {name=l13 sig_type=std_logic lab=VDD}
+N -420 980 -420 1000 {}
+C {lab_pin.sym} -420 1000 0 0 {name=l14 sig_type=std_logic lab=VCM}
+N -380 980 -380 1000 {}
+C {lab_pin.sym} -380 1000 0 1 {name=l15 sig_type=std_logic lab=VSS}
+T {1 unit, bit 0} -700 940 0 0 0.25 0.25 {}
+N 700 -700 700 -600 {}
+N 700 -600 700 -300 {}
+N 700 -300 700 0 {}
+N 700 0 700 300 {}
+N 700 300 700 600 {}
+N 700 600 700 900 {}
+N 280 -700 280 -600 {}
+N 280 -600 280 -340 {}
+N 280 -340 280 -40 {}
+N 280 -40 280 260 {}
+N 280 260 280 560 {}
+N 280 560 280 860 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -600 1 0 {name=CFN[54:0] model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
+N 700 -600 630 -600 {}
+N 570 -600 280 -600 {}
+T {55 fixed units, 118.3 fF} 540 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -300 1 0 {name=CN4[15:0] model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
+N 700 -300 630 -300 {}
+C {xschem/naicap_cfslice.sym} 400 -300 0 1 {name=XN4}
+N 570 -300 460 -300 {}
+N 340 -340 280 -340 {}
+N 400 -380 400 -400 {}
+C {lab_pin.sym} 400 -400 0 0 {name=l16 sig_type=std_logic lab=VDD}
+N 420 -220 420 -200 {}
+C {lab_pin.sym} 420 -200 0 1 {name=l17 sig_type=std_logic lab=VCM}
+N 380 -220 380 -200 {}
+C {lab_pin.sym} 380 -200 0 0 {name=l18 sig_type=std_logic lab=VSS}
+T {16 units, bit 4} 540 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 600 0 1 0 {name=CN3[7:0] model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
+N 700 0 630 0 {}
+C {xschem/naicap_cfslice.sym} 400 0 0 1 {name=XN3}
+N 570 0 460 0 {}
+N 340 -40 280 -40 {}
+N 400 -80 400 -100 {}
+C {lab_pin.sym} 400 -100 0 0 {name=l19 sig_type=std_logic lab=VDD}
+N 420 80 420 100 {}
+C {lab_pin.sym} 420 100 0 1 {name=l20 sig_type=std_logic lab=VCM}
+N 380 80 380 100 {}
+C {lab_pin.sym} 380 100 0 0 {name=l21 sig_type=std_logic lab=VSS}
+T {8 units, bit 3} 540 40 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 600 300 1 0 {name=CN2[3:0] model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
+N 700 300 630 300 {}
+C {xschem/naicap_cfslice.sym} 400 300 0 1 {name=XN2}
+N 570 300 460 300 {}
+N 340 260 280 260 {}
+N 400 220 400 200 {}
+C {lab_pin.sym} 400 200 0 0 {name=l22 sig_type=std_logic lab=VDD}
+N 420 380 420 400 {}
+C {lab_pin.sym} 420 400 0 1 {name=l23 sig_type=std_logic lab=VCM}
+N 380 380 380 400 {}
+C {lab_pin.sym} 380 400 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {4 units, bit 2} 540 340 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 600 600 1 0 {name=CN1[1:0] model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
+N 700 600 630 600 {}
+C {xschem/naicap_cfslice.sym} 400 600 0 1 {name=XN1}
+N 570 600 460 600 {}
+N 340 560 280 560 {}
+N 400 520 400 500 {}
+C {lab_pin.sym} 400 500 0 0 {name=l25 sig_type=std_logic lab=VDD}
+N 420 680 420 700 {}
+C {lab_pin.sym} 420 700 0 1 {name=l26 sig_type=std_logic lab=VCM}
+N 380 680 380 700 {}
+C {lab_pin.sym} 380 700 0 0 {name=l27 sig_type=std_logic lab=VSS}
+T {2 units, bit 1} 540 640 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 600 900 1 0 {name=CN0 model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
+N 700 900 630 900 {}
+C {xschem/naicap_cfslice.sym} 400 900 0 1 {name=XN0}
+N 570 900 460 900 {}
+N 340 860 280 860 {}
+N 400 820 400 800 {}
+C {lab_pin.sym} 400 800 0 0 {name=l28 sig_type=std_logic lab=VDD}
+N 420 980 420 1000 {}
+C {lab_pin.sym} 420 1000 0 1 {name=l29 sig_type=std_logic lab=VCM}
+N 380 980 380 1000 {}
+C {lab_pin.sym} 380 1000 0 0 {name=l30 sig_type=std_logic lab=VSS}
+T {1 unit, bit 0} 540 940 0 0 0.25 0.25 {}
+T {2.15 fF units (1.14 x 1.15 um, the smallest MIM), one instance per unit} -640 -820 0 0 0.3 0.3 {}
+T {so that each unit draws its own mismatch; top plates on the summing node} -640 -790 0 0 0.3 0.3 {}
+N -340 -300 140 -300 {}
+N 140 -300 340 -300 {}
+N -340 -260 -20 -260 {}
+N -20 -260 340 -260 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -190 0 0 {name=MIP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -90 0 0 {name=MIN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -120 -190 -120 -140 {}
+N -120 -140 -120 -90 {}
+N -80 -160 -80 -140 {}
+N -80 -140 -80 -120 {}
+C {lab_pin.sym} -80 -220 0 1 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -80 -190 0 1 {name=l32 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -80 -90 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 -60 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -190 0 0 {name=MBP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -90 0 0 {name=MBN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 40 -190 40 -140 {}
+N 40 -140 40 -90 {}
+N 80 -160 80 -140 {}
+N 80 -140 80 -120 {}
+C {lab_pin.sym} 80 -220 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 -190 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 -90 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 -60 0 1 {name=l38 sig_type=std_logic lab=VSS}
+N -160 -140 -120 -140 {}
+C {lab_pin.sym} -160 -140 0 0 {name=l39 sig_type=std_logic lab=GAIN4}
+N -80 -140 -20 -140 {}
+N -20 -140 40 -140 {}
+N -20 -140 -20 -260 {}
+N 80 -140 140 -140 {}
+N 140 -140 140 -300 {}
+N -340 0 140 0 {}
+N 140 0 340 0 {}
+N -340 40 -20 40 {}
+N -20 40 340 40 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 110 0 0 {name=MIP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 210 0 0 {name=MIN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -120 110 -120 160 {}
+N -120 160 -120 210 {}
+N -80 140 -80 160 {}
+N -80 160 -80 180 {}
+C {lab_pin.sym} -80 80 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -80 110 0 1 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -80 210 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 240 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 110 0 0 {name=MBP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 210 0 0 {name=MBN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 40 110 40 160 {}
+N 40 160 40 210 {}
+N 80 140 80 160 {}
+N 80 160 80 180 {}
+C {lab_pin.sym} 80 80 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 110 0 1 {name=l45 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 210 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 240 0 1 {name=l47 sig_type=std_logic lab=VSS}
+N -160 160 -120 160 {}
+C {lab_pin.sym} -160 160 0 0 {name=l48 sig_type=std_logic lab=GAIN3}
+N -80 160 -20 160 {}
+N -20 160 40 160 {}
+N -20 160 -20 40 {}
+N 80 160 140 160 {}
+N 140 160 140 0 {}
+N -340 300 140 300 {}
+N 140 300 340 300 {}
+N -340 340 -20 340 {}
+N -20 340 340 340 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 410 0 0 {name=MIP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 510 0 0 {name=MIN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -120 410 -120 460 {}
+N -120 460 -120 510 {}
+N -80 440 -80 460 {}
+N -80 460 -80 480 {}
+C {lab_pin.sym} -80 380 0 1 {name=l49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -80 410 0 1 {name=l50 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -80 510 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 540 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 410 0 0 {name=MBP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 510 0 0 {name=MBN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 40 410 40 460 {}
+N 40 460 40 510 {}
+N 80 440 80 460 {}
+N 80 460 80 480 {}
+C {lab_pin.sym} 80 380 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 410 0 1 {name=l54 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 510 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 540 0 1 {name=l56 sig_type=std_logic lab=VSS}
+N -160 460 -120 460 {}
+C {lab_pin.sym} -160 460 0 0 {name=l57 sig_type=std_logic lab=GAIN2}
+N -80 460 -20 460 {}
+N -20 460 40 460 {}
+N -20 460 -20 340 {}
+N 80 460 140 460 {}
+N 140 460 140 300 {}
+N -340 600 140 600 {}
+N 140 600 340 600 {}
+N -340 640 -20 640 {}
+N -20 640 340 640 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 710 0 0 {name=MIP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 810 0 0 {name=MIN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -120 710 -120 760 {}
+N -120 760 -120 810 {}
+N -80 740 -80 760 {}
+N -80 760 -80 780 {}
+C {lab_pin.sym} -80 680 0 1 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -80 710 0 1 {name=l59 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -80 810 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 840 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 710 0 0 {name=MBP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 810 0 0 {name=MBN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 40 710 40 760 {}
+N 40 760 40 810 {}
+N 80 740 80 760 {}
+N 80 760 80 780 {}
+C {lab_pin.sym} 80 680 0 1 {name=l62 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 710 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 810 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 840 0 1 {name=l65 sig_type=std_logic lab=VSS}
+N -160 760 -120 760 {}
+C {lab_pin.sym} -160 760 0 0 {name=l66 sig_type=std_logic lab=GAIN1}
+N -80 760 -20 760 {}
+N -20 760 40 760 {}
+N -20 760 -20 640 {}
+N 80 760 140 760 {}
+N 140 760 140 600 {}
+N -340 900 140 900 {}
+N 140 900 340 900 {}
+N -340 940 -20 940 {}
+N -20 940 340 940 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 1010 0 0 {name=MIP0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1110 0 0 {name=MIN0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -120 1010 -120 1060 {}
+N -120 1060 -120 1110 {}
+N -80 1040 -80 1060 {}
+N -80 1060 -80 1080 {}
+C {lab_pin.sym} -80 980 0 1 {name=l67 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -80 1010 0 1 {name=l68 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -80 1110 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 1140 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1010 0 0 {name=MBP0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 1110 0 0 {name=MBN0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 40 1010 40 1060 {}
+N 40 1060 40 1110 {}
+N 80 1040 80 1060 {}
+N 80 1060 80 1080 {}
+C {lab_pin.sym} 80 980 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 1010 0 1 {name=l72 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 1110 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 1140 0 1 {name=l74 sig_type=std_logic lab=VSS}
+N -160 1060 -120 1060 {}
+C {lab_pin.sym} -160 1060 0 0 {name=l75 sig_type=std_logic lab=GAIN0}
+N -80 1060 -20 1060 {}
+N -20 1060 40 1060 {}
+N -20 1060 -20 940 {}
+N 80 1060 140 1060 {}
+N 140 1060 140 900 {}
+T {static codes, so the drivers} -150 1150 0 0 0.25 0.25 {}
+T {are minimum inverters} -150 1175 0 0 0.25 0.25 {}
