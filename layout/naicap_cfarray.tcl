@@ -60,10 +60,13 @@ set unitmap {
 }
 
 # bottom-plate nets, their M4 track offset under the column, and their M3 bus
-set nets(P,F) OUTN ; set nets(N,F) OUTP
-foreach bit {4 3 2 1 0} {
-    set nets(P,$bit) BP$bit
-    set nets(N,$bit) BN$bit
+array set nets {
+    P,F OUTN    N,F OUTP
+    P,4 BP4     N,4 BN4
+    P,3 BP3     N,3 BN3
+    P,2 BP2     N,2 BN2
+    P,1 BP1     N,1 BN1
+    P,0 BP0     N,0 BN0
 }
 set offset(F) -1.05
 set offset(4) -0.63
