@@ -25,6 +25,10 @@ x1 inp inn outp outn vcm gain4 gain3 gain2 gain1 gain0 vdd 0 naicap_cfarray
 set stepmin = 1e3
 set stepmax = 0
 set mismatch = 0
+set minp = 1e3
+set maxp = 0
+set minn = 1e3
+set maxn = 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let c = $code
   let b4 = floor(c / 16)
@@ -43,9 +47,19 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let cn = abs(imag(i(vinn))) / (2 * 3.14159265 * 1e5) * 1e15
   echo "cf_p_g{$code}_ff = $&cp"
   echo "cf_n_g{$code}_ff = $&cn"
+  if $code = 0
+    echo "cf_min_ff = $&cp"
+    echo "cf_min_ff = $&cn"
+    set firstp = $&cp
+    set firstn = $&cn
+  end
   if $code = 15
     echo "cf_mid_ff = $&cp"
     echo "cf_mid_ff = $&cn"
+  end
+  if $code = 31
+    echo "cf_max_ff = $&cp"
+    echo "cf_max_ff = $&cn"
   end
   let dpn = abs(cp - cn)
   if dpn > $mismatch
@@ -66,6 +80,18 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     if sn > $stepmax
       set stepmax = $&sn
     end
+    if sp < $minp
+      set minp = $&sp
+    end
+    if sp > $maxp
+      set maxp = $&sp
+    end
+    if sn < $minn
+      set minn = $&sn
+    end
+    if sn > $maxn
+      set maxn = $&sn
+    end
   end
   set prevp = $&cp
   set prevn = $&cn
@@ -73,6 +99,16 @@ end
 echo "step_min_ff = $stepmin"
 echo "step_max_ff = $stepmax"
 echo "side_mismatch_ff = $mismatch"
+
+* mean step, and the worst step error in steps, per side
+let meanp = (cp - $firstp) / 31
+let meann = (cn - $firstn) / 31
+echo "step_mean_ff = $&meanp"
+echo "step_mean_ff = $&meann"
+let dnlp = max($maxp / meanp - 1, 1 - $minp / meanp)
+let dnln = max($maxn / meann - 1, 1 - $minn / meann)
+echo "step_error_lsb = $&dnlp"
+echo "step_error_lsb = $&dnln"
 
 * estimate the bit 4 output switch resistance from its branch at 10 MHz
 set ronmax = 0

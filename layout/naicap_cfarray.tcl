@@ -30,33 +30,29 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------- capacitor array
-# Active units sit on 12 columns by 15 rows, with one ring of dummy units around
-# them. Column kinds are P (top plate INP) or N (top plate INN); the pattern is its
-# own mirror image, so both sides share the centre column line. The unit map is
-# read top row first: F fixed, 0 to 4 the bit, D dummy. Units of one bit are
-# placed in pairs point-symmetric about the centre, so every bit but bit 0 has its
-# centroid there; bit 0 is the one unit beside the centre on each side.
+# Active units sit on 18 columns by 10 rows, in a ring of dummy units. Column
+# kinds are P (top plate INP), N (top plate INN) or D (dummy). The P columns
+# flank the N block, with a dummy column between the sides whose TopMetal1
+# strip on VCM shields INP from INN. The unit map is read top row first: F
+# fixed, 0 to 4 the bit, D dummy. Every unit is paired with its point image
+# about the array centre, so every bit but bit 0 has its centroid there.
 set pitch_x 3.28
-set pitch_y 2.70
-set columns 12
-set rows 15
-set kinds {P N P N P N N P N P N P}
+set pitch_y 3.28
+set origin_x -14.0
+set columns 18
+set rows 10
+set kinds {P P P P D N N N N N N N N D P P P P}
 set unitmap {
-    {D D F F F F F 3 4 4 D D}
-    {F F 4 4 F F F F F F F F}
-    {F F F F F 3 4 F F 2 3 F}
-    {F F 4 F 4 F 3 F 4 F 4 F}
-    {F F F 4 F 4 F 1 F 3 2 4}
-    {3 F F F 2 2 3 3 F F F 4}
-    {F F 4 F 4 4 F F F F F F}
-    {F F F 1 0 0 F F 1 F F F}
-    {F F F F F F 4 4 F 4 F F}
-    {4 F F F 3 3 2 2 F F F 3}
-    {4 2 3 F 1 F 4 F 4 F F F}
-    {F 4 F 4 F 3 F 4 F 4 F F}
-    {F 3 2 F F 4 3 F F F F F}
-    {F F F F F F F F 4 4 F F}
-    {D D 4 4 3 F F F F F D D}
+    {4 F F 3 D F 4 F F 3 F F F D F F F F}
+    {F 2 4 F D 3 F F 4 F 4 2 F D 2 F F 4}
+    {F 4 F F D F F 2 F F F 4 F D F F 3 F}
+    {3 F F 4 D 4 F 3 F 4 F F 3 D F 4 F F}
+    {F 4 F 0 D F F 4 0 1 F 4 F D 1 3 F 4}
+    {4 F 3 1 D F 4 F 1 F 4 F F D F F 4 F}
+    {F F 4 F D 3 F F 4 F 3 F 4 D 4 F F 3}
+    {F 3 F F D F 4 F F F 2 F F D F F 4 F}
+    {4 F F 2 D F 2 4 F 4 F F 3 D F 4 2 F}
+    {F F F F D F F F 3 F F 4 F D 3 F F 4}
 }
 
 # bottom-plate nets, their M4 track offset under the column, and their M3 bus
@@ -74,35 +70,83 @@ set offset(3) -0.21
 set offset(2) 0.21
 set offset(1) 0.63
 set offset(0) 1.05
-set buses {OUTN OUTP BP4 BN4 BP3 BN3 BP2 BN2 BP1 BN1 BP0 BN0}
-set bus_top [expr {-$pitch_y - 2.5}]
+
+# draw the unit with a contact that fits the 1.14 um MIM; guard stays 0, since a
+# guard ring turns the unit into a cap_rfcmim
+set unit [magic::gencell_makecell sg13g2::cap_cmim w 1.14 l 1.15 cap_surround 0 doports 0]
+
+proc colx {c} { return [expr {$::origin_x + $c * $::pitch_x}] }
+proc rowy {r} { return [expr {$r * $::pitch_y}] }
+
+proc kind {c} {
+    if {$c < 0 || $c >= $::columns} {
+        return D
+    }
+    return [lindex $::kinds $c]
+}
+
+proc group {c r} {
+    if {$r < 0 || $r >= $::rows || [kind $c] == "D"} {
+        return D
+    }
+    return [lindex [lindex $::unitmap [expr {$::rows - 1 - $r}]] $c]
+}
+
+# heights of the VCM vias, the side bars and the buses
+set vcm_via_top [expr {[rowy $rows] + 1.64}]
+set vcm_via_bottom [expr {[rowy -1] - 1.64}]
+set vcm_top [expr {$vcm_via_top + 0.75}]
+set vcm_bottom [expr {$vcm_via_bottom - 0.75}]
+set inp_bottom [expr {$vcm_top + 1.64}]
+set inp_top [expr {$inp_bottom + 2.0}]
+set inn_top [expr {$vcm_bottom - 1.64}]
+set inn_bottom [expr {$inn_top - 2.0}]
+set left [expr {[colx -1] - 0.5 * $pitch_x}]
+set right [expr {[colx $columns] + 0.5 * $pitch_x}]
+set buses {OUTN OUTP VCM BP4 BN4 BP3 BN3 BP2 BN2 BP1 BN1 BP0 BN0}
+set bus_top [expr {$inn_bottom - 2.6}]
 set index 0
 foreach net $buses {
     set busy($net) [expr {$bus_top - 0.6 * $index}]
     incr index
 }
 
-# draw the unit with a contact that fits the 1.14 um MIM; guard stays 0, since a
-# guard ring turns the unit into a cap_rfcmim
-set unit [magic::gencell_makecell sg13g2::cap_cmim w 1.14 l 1.15 cap_surround 0 doports 0]
-
-proc colx {c} { return [expr {$c * $::pitch_x}] }
-proc rowy {r} { return [expr {$r * $::pitch_y}] }
-
-# place every unit, dummies included
+# place every unit, dummies included, but none in a dummy row under a top-plate
+# strip on its way out, where that unit would load the summing node
 for {set c -1} {$c <= $columns} {incr c} {
     for {set r -1} {$r <= $rows} {incr r} {
+        if {$r == $rows && [kind $c] == "P"} continue
+        if {$r == -1 && [kind $c] == "N"} continue
         getcell $unit child 0 0 parent [colx $c] [rowy $r]
     }
 }
 
+# VCM Metal5 around every active unit: a line in each gap, 0.215 um from the
+# plates, and a full plate over every other site. Each unit then sees the same
+# Metal5 around it, and no bottom plate lies beside the summing node's metal.
+set half [expr {0.5 * $pitch_x}]
+for {set c -1} {$c < $columns} {incr c} {
+    set x [expr {[colx $c] + $half}]
+    rect m5 [expr {$x - 0.255}] $inn_bottom [expr {$x + 0.255}] $vcm_top
+}
+for {set r -1} {$r < $rows} {incr r} {
+    set y [expr {[rowy $r] + $half}]
+    rect m5 $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+}
+for {set c -1} {$c <= $columns} {incr c} {
+    for {set r -1} {$r <= $rows} {incr r} {
+        if {[group $c $r] != "D"} continue
+        rect m5 [expr {[colx $c] - $half}] [expr {[rowy $r] - $half}] \
+            [expr {[colx $c] + $half}] [expr {[rowy $r] + $half}]
+    }
+}
+rect m5 $left [expr {[rowy $rows] - $half}] $right $vcm_top
+rect m5 $left [expr {$inn_bottom - 0.6}] $right [expr {[rowy -1] + $half}]
+
 # connect each active unit's bottom plate to its track, and note the track's top
-set left [expr {-$pitch_x - 1.2}]
-set right [expr {$columns * $pitch_x + 1.2}]
 for {set r 0} {$r < $rows} {incr r} {
-    set row [lindex $unitmap [expr {$rows - 1 - $r}]]
     for {set c 0} {$c < $columns} {incr c} {
-        set group [lindex $row $c]
+        set group [group $c $r]
         if {$group == "D"} continue
         set x [expr {[colx $c] + $offset($group)}]
         set y [expr {[rowy $r] - 0.875}]
@@ -114,66 +158,73 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 
-# run the tracks down to the buses
+# run the tracks down under the VCM Metal5 to the buses
 foreach key [array names tracktop] {
     lassign [split $key ,] c group
-    set net $nets([lindex $kinds $c],$group)
+    set net $nets([kind $c],$group)
     set x [expr {[colx $c] + $offset($group)}]
     vwire m4 $x $tracktop($key) $busy($net)
     cut via3 $x $busy($net)
 }
 
-# short the dummies, both plates on the column's top plate; the outer columns
-# are one merged bottom plate with top vias between the units
-set top_y [expr {[rowy $rows] + 1.175}]
-set bottom_y [expr {[rowy -1] - 1.175}]
-foreach c [list -1 $columns] {
-    set x [colx $c]
-    rect m5 [expr {$x - 1.17}] $bottom_y [expr {$x + 1.17}] $top_y
-    for {set r -1} {$r < $rows} {incr r} {
-        set y [expr {[rowy $r] + $pitch_y / 2.0}]
-        rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-    }
+# TopMetal1 on VCM over the dummies, tied down to the VCM Metal5 at the
+# ends and in every row gap of a dummy column
+proc vcm_via {x y} {
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
-for {set c 0} {$c < $columns} {incr c} {
-    set x [colx $c]
-    rect m5 [expr {$x - 0.31}] $top_y [expr {$x + 0.31}] [expr {$top_y + 0.64}]
-    rect via5 [expr {$x - 0.31}] [expr {$top_y + 0.02}] [expr {$x + 0.31}] [expr {$top_y + 0.64}]
-    rect m5 [expr {$x - 0.31}] [expr {$bottom_y - 0.64}] [expr {$x + 0.31}] $bottom_y
-    rect via5 [expr {$x - 0.31}] [expr {$bottom_y - 0.64}] [expr {$x + 0.31}] [expr {$bottom_y - 0.02}]
-}
-
-# join the four inner dummies in the corners to the dummy row beside them
-foreach c {0 1 10 11} {
-    set x [colx $c]
-    rect m5 [expr {$x - 1.17}] [expr {[rowy -1] + 1.0}] [expr {$x + 1.17}] [expr {[rowy 0] - 1.0}]
-    rect m5 [expr {$x - 1.17}] [expr {[rowy [expr {$rows - 1}]] + 1.0}] [expr {$x + 1.17}] [expr {[rowy $rows] - 1.0}]
-}
-
-# top plates: one TopMetal1 strip a column, P strips up to INP, N strips down to INN
-set strip_top [expr {$top_y + 0.96}]
-set strip_bottom [expr {$bottom_y - 0.96}]
-set inp_bottom [expr {$strip_top + 1.64}]
-set inn_top [expr {$strip_bottom - 1.64}]
 for {set c -1} {$c <= $columns} {incr c} {
     set x [colx $c]
-    if {$c < 0} {
-        set kind P
-    } elseif {$c == $columns} {
-        set kind N
-    } else {
-        set kind [lindex $kinds $c]
-    }
-    if {$kind == "P"} {
-        rect m6 [expr {$x - 0.82}] $strip_bottom [expr {$x + 0.82}] [expr {$inp_bottom + 1.0}]
-    } else {
-        rect m6 [expr {$x - 0.82}] [expr {$inn_top - 1.0}] [expr {$x + 0.82}] $strip_top
+    switch [kind $c] {
+        D {
+            rect m6 [expr {$x - 0.82}] $vcm_bottom [expr {$x + 0.82}] $vcm_top
+            for {set r -2} {$r <= $rows} {incr r} {
+                vcm_via $x [expr {[rowy $r] + $half}]
+            }
+        }
+        N {
+            rect m6 [expr {$x - 0.82}] [expr {[rowy $rows] - 0.82}] [expr {$x + 0.82}] $vcm_top
+            vcm_via $x $vcm_via_top
+        }
+        P {
+            rect m6 [expr {$x - 0.82}] $vcm_bottom [expr {$x + 0.82}] [expr {[rowy -1] + 0.82}]
+            vcm_via $x $vcm_via_bottom
+        }
     }
 }
-rect m6 [expr {[colx -1] - 0.82}] $inp_bottom [expr {[colx [expr {$columns - 1}]] + 0.82}] [expr {$inp_bottom + 2.0}]
-rect m6 [expr {[colx 1] - 0.82}] [expr {$inn_top - 2.0}] [expr {[colx $columns] + 0.82}] $inn_top
-pin INP m6 [colx 4] $inp_bottom [colx 5] [expr {$inp_bottom + 2.0}]
-pin INN m6 [colx 6] [expr {$inn_top - 2.0}] [colx 7] $inn_top
+
+# top plates: one TopMetal1 strip a column, P strips up to INP over the VCM
+# ends, N strips down to INN
+for {set c 0} {$c < $columns} {incr c} {
+    set x [colx $c]
+    switch [kind $c] {
+        P {
+            rect m6 [expr {$x - 0.82}] [expr {[rowy 0] - 0.82}] [expr {$x + 0.82}] $inp_top
+        }
+        N {
+            rect m6 [expr {$x - 0.82}] $inn_bottom [expr {$x + 0.82}] [expr {[rowy [expr {$rows - 1}]] + 0.82}]
+        }
+    }
+}
+rect m6 [expr {[colx 0] - 0.82}] $inp_bottom [expr {[colx [expr {$columns - 1}]] + 0.82}] $inp_top
+rect m6 [expr {[colx 5] - 0.82}] $inn_bottom [expr {[colx 12] + 0.82}] $inn_top
+pin INP m6 [colx 8] $inp_bottom [colx 9] $inp_top
+pin INN m6 [colx 8] $inn_bottom [colx 9] $inn_top
+
+# substrate ring on VSS around the array, clear of the VCM Metal5 by 1 um
+set ring_left [expr {$left - 1.3}]
+set ring_right [expr {$right + 1.3}]
+set ring_bottom [expr {$inn_bottom - 1.9}]
+set ring_top [expr {$inp_top + 1.3}]
+proc ring_side {x1 y1 x2 y2} {
+    rect pwell [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
+    rect psd $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+}
+ring_side [expr {$ring_left - 0.15}] [expr {$ring_bottom - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_bottom + 0.15}]
+ring_side [expr {$ring_left - 0.15}] [expr {$ring_top - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_top + 0.15}]
+ring_side [expr {$ring_left - 0.15}] [expr {$ring_bottom - 0.15}] [expr {$ring_left + 0.15}] [expr {$ring_top + 0.15}]
+ring_side [expr {$ring_right - 0.15}] [expr {$ring_bottom - 0.15}] [expr {$ring_right + 0.15}] [expr {$ring_top + 0.15}]
 
 # ---------------------------------------------------------------- switches
 # One bit a block of six NMOS over six PMOS, each device in its own guard ring:
@@ -195,7 +246,7 @@ set pmos_driver [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.6 l 0.13 nf 1 
 set device_pitch 3.0
 set bit_pitch 18.0
 set first_bit -30.0
-set yn -24.6
+set yn -31.8
 set yp [expr {$yn + 5.6}]
 
 # channel tracks
@@ -364,14 +415,27 @@ foreach net {OUTN OUTP VCM} {
         rect m3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     }
     if {$net == "VCM"} {
-        vwire m4 $x $ya($net) $yc($net)
         pin VCM m2 [expr {$x + 1.0}] [expr {$ya(VCM) - 0.1}] [expr {$x + 1.4}] [expr {$ya(VCM) + 0.1}]
-    } else {
-        vwire m4 $x $ya($net) $busy($net)
-        cut via3 $x $busy($net)
     }
+    vwire m4 $x $ya($net) $busy($net)
+    cut via3 $x $busy($net)
     incr index
 }
+
+# VCM bus up to the array's Metal5 beside the tracks
+foreach c [list -1 4 13 $columns] {
+    set x [colx $c]
+    vwire m4 $x $busy(VCM) [expr {$inn_bottom - 0.3}]
+    cut via3 $x $busy(VCM)
+    cut via4 $x [expr {$inn_bottom - 0.3}]
+}
+
+# tie the substrate ring to the VSS rail outside the stack
+set x [expr {$xl - 2.0}]
+rect m1 [expr {$x - 0.15}] [expr {$ring_bottom - 0.15}] [expr {$ring_left + 0.15}] [expr {$ring_bottom + 0.15}]
+rect m1 [expr {$x - 0.15}] [expr {$vss_rail - 0.15}] [expr {$x + 0.15}] [expr {$ring_bottom + 0.15}]
+rect m2 [expr {$x - 0.15}] [expr {$vss_rail - 0.145}] [expr {$first_bit - 0.6}] [expr {$vss_rail + 0.145}]
+cut via1 $x $vss_rail
 
 # bottom-plate buses across the array and the switches
 foreach net $buses {

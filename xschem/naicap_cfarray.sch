@@ -28,10 +28,10 @@ N -280 -340 -280 -40 {}
 N -280 -40 -280 260 {}
 N -280 260 -280 560 {}
 N -280 560 -280 860 {}
-C {sg13g2_pr/cap_cmim.sym} -600 -600 3 0 {name=CFP[54:0] model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -600 -600 3 0 {name=CFP[48:0] model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
 N -700 -600 -630 -600 {}
 N -570 -600 -280 -600 {}
-T {55 fixed units, 118.3 fF} -710 -560 0 0 0.25 0.25 {}
+T {49 fixed units, 105.3 fF} -710 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -600 -300 3 0 {name=CP4[15:0] model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
 N -700 -300 -630 -300 {}
 C {xschem/naicap_cfslice.sym} -400 -300 0 0 {name=XP4}
@@ -104,10 +104,10 @@ N 280 -340 280 -40 {}
 N 280 -40 280 260 {}
 N 280 260 280 560 {}
 N 280 560 280 860 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -600 1 0 {name=CFN[54:0] model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -600 1 0 {name=CFN[48:0] model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
 N 700 -600 630 -600 {}
 N 570 -600 280 -600 {}
-T {55 fixed units, 118.3 fF} 540 -560 0 0 0.25 0.25 {}
+T {49 fixed units, 105.3 fF} 540 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -300 1 0 {name=CN4[15:0] model=cap_cmim w=1.14u l=1.15u m=1 spiceprefix=X}
 N 700 -300 630 -300 {}
 C {xschem/naicap_cfslice.sym} 400 -300 0 1 {name=XN4}
@@ -170,6 +170,7 @@ C {lab_pin.sym} 380 1000 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {1 unit, bit 0} 540 940 0 0 0.25 0.25 {}
 T {2.15 fF units (1.14 x 1.15 um, the smallest MIM), one instance per unit} -640 -820 0 0 0.3 0.3 {}
 T {so that each unit draws its own mismatch; top plates on the summing node} -640 -790 0 0 0.3 0.3 {}
+T {drawn, each unit carries 0.21 fF more (TopMetal1 over its Metal5 ring), so 49 fixed units put Cf at GAIN = 15 on 150.5 fF} -640 -760 0 0 0.3 0.3 {}
 N -340 -300 140 -300 {}
 N 140 -300 340 -300 {}
 N -340 -260 -20 -260 {}
