@@ -92,7 +92,7 @@ proc group {c r} {
     return [lindex [lindex $::unitmap [expr {$::rows - 1 - $r}]] $c]
 }
 
-# heights of the VCM vias, the side bars and the buses
+# set the heights of the VCM vias, the side bars and the buses
 set vcm_via_top [expr {[rowy $rows] + 1.64}]
 set vcm_via_bottom [expr {[rowy -1] - 1.64}]
 set vcm_top [expr {$vcm_via_top + 0.75}]
@@ -121,9 +121,10 @@ for {set c -1} {$c <= $columns} {incr c} {
     }
 }
 
-# VCM Metal5 around every active unit: a line in each gap, 0.215 um from the
-# plates, and a full plate over every other site. Each unit then sees the same
-# Metal5 around it, and no bottom plate lies beside the summing node's metal.
+# surround every active unit with VCM Metal5, a line in each gap 0.215 um from
+# the plates and a full plate over every other site
+# The lines cover the M4 tracks in the row gaps, where the strips above would
+# otherwise see each bit's track for its length and make the code steps uneven.
 set half [expr {0.5 * $pitch_x}]
 for {set c -1} {$c < $columns} {incr c} {
     set x [expr {[colx $c] + $half}]
@@ -167,8 +168,8 @@ foreach key [array names tracktop] {
     cut via3 $x $busy($net)
 }
 
-# TopMetal1 on VCM over the dummies, tied down to the VCM Metal5 at the
-# ends and in every row gap of a dummy column
+# put the dummies' top plates on VCM, tied down to the VCM Metal5 at the ends
+# and in every row gap of a dummy column
 proc vcm_via {x y} {
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
@@ -192,8 +193,8 @@ for {set c -1} {$c <= $columns} {incr c} {
     }
 }
 
-# top plates: one TopMetal1 strip a column, P strips up to INP over the VCM
-# ends, N strips down to INN
+# join the top plates, one TopMetal1 strip a column, P strips up to INP over
+# the VCM ends, N strips down to INN
 for {set c 0} {$c < $columns} {incr c} {
     set x [colx $c]
     switch [kind $c] {
@@ -210,7 +211,7 @@ rect m6 [expr {[colx 5] - 0.82}] $inn_bottom [expr {[colx 12] + 0.82}] $inn_top
 pin INP m6 [colx 8] $inp_bottom [colx 9] $inp_top
 pin INN m6 [colx 8] $inn_bottom [colx 9] $inn_top
 
-# substrate ring on VSS around the array, clear of the VCM Metal5 by 1 um
+# draw a substrate ring on VSS around the array, clear of the VCM Metal5 by 1 um
 set ring_left [expr {$left - 1.3}]
 set ring_right [expr {$right + 1.3}]
 set ring_bottom [expr {$inn_bottom - 1.9}]
@@ -422,7 +423,7 @@ foreach net {OUTN OUTP VCM} {
     incr index
 }
 
-# VCM bus up to the array's Metal5 beside the tracks
+# bring the VCM bus up to the array's Metal5 beside the tracks
 foreach c [list -1 4 13 $columns] {
     set x [colx $c]
     vwire m4 $x $busy(VCM) [expr {$inn_bottom - 0.3}]
