@@ -24,6 +24,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # bit slices drawn once and placed in their arrays
 build/xschem/naicap_inject.spice: xschem/naicap_ofsslice.sch xschem/naicap_ofsslice.sym
+build/xschem/naicap_cfarray.spice: xschem/naicap_cfslice.sch xschem/naicap_cfslice.sym
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))

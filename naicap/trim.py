@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 TARGET_MV_PER_FF = 2.0
-FIXED_UNITS = 55
+FIXED_UNITS = 49
 GAIN_BITS = 5
 OFS_BITS = 4
 GAIN_MAX = 2**GAIN_BITS - 1

@@ -9,7 +9,7 @@ from naicap.trim import Codes, TrimError
 
 
 class SyntheticChannel:
-    """A channel whose output follows Cf = (55 + GAIN) units and reads its pins."""
+    """A channel whose output follows Cf = (FIXED_UNITS + GAIN) units and reads its pins."""
 
     def __init__(self, k_mv=140.0, offset_ff=0.0, lsb_ff=2.3, bend=0.0, lsb_inp_ff=None):
         self.k_mv = k_mv
