@@ -8,11 +8,15 @@ from naicap import trim
 from naicap.trim import Codes, TrimError
 
 
+# 2 mV/fF at mid code
+MID_K_MV = trim.TARGET_MV_PER_FF * (trim.FIXED_UNITS + trim.MID_GAIN)
+
+
 class SyntheticChannel:
     """A channel whose output follows Cf = (FIXED_UNITS + GAIN) units and reads its pins."""
 
-    def __init__(self, k_mv=140.0, offset_ff=0.0, lsb_ff=2.3, bend=0.0, lsb_inp_ff=None):
-        self.k_mv = k_mv
+    def __init__(self, scale=1.0, offset_ff=0.0, lsb_ff=2.3, bend=0.0, lsb_inp_ff=None):
+        self.k_mv = scale * MID_K_MV
         self.offset_ff = offset_ff
         self.lsb_ff = lsb_ff
         self.lsb_inp_ff = lsb_ff if lsb_inp_ff is None else lsb_inp_ff
@@ -45,26 +49,26 @@ def test_code_bits_msb_first():
     assert (pins["g4"], pins["g0"], pins["o1"], pins["o0"], pins["o3"], pins["os"]) == (1, 0, 1, 1, 0, 1)
 
 
-@pytest.mark.parametrize("k_mv", [125.0, 131.0, 140.0, 147.5, 156.0, 165.0])
-def test_gain_pick_matches_full_search(k_mv):
-    channel = SyntheticChannel(k_mv=k_mv)
+@pytest.mark.parametrize("scale", [0.893, 0.936, 1.0, 1.054, 1.114, 1.179])
+def test_gain_pick_matches_full_search(scale):
+    channel = SyntheticChannel(scale=scale)
     result = trim.trim(channel, imbalance_ff=30.0)
-    print(f"k={k_mv} code={result.codes.gain} search={full_search(channel)}")
+    print(f"scale={scale} code={result.codes.gain} search={full_search(channel)}")
     assert result.codes.gain == full_search(channel)
     assert result.sensitivity_mv_per_ff == pytest.approx(channel.sensitivity(result.codes.gain))
     assert channel.runs <= 6
 
 
 @pytest.mark.parametrize("bend", [-4e-4, 3e-4])
-@pytest.mark.parametrize("k_mv", [128.0, 139.0, 152.0])
-def test_bending_gain_pick_matches_full_search(k_mv, bend):
-    channel = SyntheticChannel(k_mv=k_mv, bend=bend)
+@pytest.mark.parametrize("scale", [0.914, 0.9921875, 0.993, 1.086])
+def test_bending_gain_pick_matches_full_search(scale, bend):
+    channel = SyntheticChannel(scale=scale, bend=bend)
     result = trim.trim(channel)
     assert result.codes.gain == full_search(channel)
 
 
 def test_sensitivity_is_measured_from_the_step():
-    channel = SyntheticChannel(k_mv=140.0)
+    channel = SyntheticChannel(scale=1.0)
     result = trim.trim(channel)
     assert result.predicted_gain == pytest.approx(15.0, abs=1e-9)
     assert result.codes.gain == 15
@@ -73,7 +77,7 @@ def test_sensitivity_is_measured_from_the_step():
 
 @pytest.mark.parametrize("offset_ff", [-29.0, -7.3, -1.0, 0.4, 6.0, 31.0])
 def test_offset_trim_leaves_half_an_lsb(offset_ff):
-    channel = SyntheticChannel(k_mv=140.0, offset_ff=offset_ff, lsb_ff=2.2)
+    channel = SyntheticChannel(scale=1.0, offset_ff=offset_ff, lsb_ff=2.2)
     result = trim.trim(channel)
     residual = offset_ff + result.codes.signed_offset * 2.2
     assert abs(residual) <= 1.1 + 1e-9
@@ -83,7 +87,7 @@ def test_offset_trim_leaves_half_an_lsb(offset_ff):
 
 
 def test_offset_lsb_is_measured_not_nominal():
-    channel = SyntheticChannel(k_mv=140.0, offset_ff=-20.0, lsb_ff=2.07)
+    channel = SyntheticChannel(scale=1.0, offset_ff=-20.0, lsb_ff=2.07)
     result = trim.trim(channel)
     assert result.lsb_ff == pytest.approx(2.07)
     assert result.codes.ofs == 10
@@ -101,14 +105,14 @@ def test_offset_inside_range_is_not_clamped():
 
 
 def test_offset_beyond_array_is_reported():
-    channel = SyntheticChannel(k_mv=140.0, offset_ff=40.0, lsb_ff=2.3)
+    channel = SyntheticChannel(scale=1.0, offset_ff=40.0, lsb_ff=2.3)
     result = trim.trim(channel)
     assert result.codes.ofs == 15 and result.codes.osign == 1
     assert result.offset_clamped
 
 
 def test_gain_beyond_array_is_clamped_and_reported():
-    channel = SyntheticChannel(k_mv=100.0)
+    channel = SyntheticChannel(scale=0.714)
     result = trim.trim(channel)
     assert result.codes.gain == 0
     assert result.gain_clamped
@@ -122,7 +126,7 @@ def test_pick_closest_in_both_orders(order):
 
 
 def test_mid_step_gives_the_other_die():
-    channel = SyntheticChannel(k_mv=140.0, offset_ff=1.5, lsb_ff=2.2)
+    channel = SyntheticChannel(scale=1.0, offset_ff=1.5, lsb_ff=2.2)
     result = trim.trim(channel, imbalance_ff=30.0, mid_step_ff=-60.0)
     assert result.mid_sensitivity_mv_per_ff == pytest.approx(2.0)
     assert result.mid_offsets_ff == pytest.approx((31.5, -28.5))
@@ -133,7 +137,7 @@ def test_mid_step_gives_the_other_die():
 
 @pytest.mark.parametrize("offset_ff", [0.0, 3.0, -3.0])
 def test_small_offset_still_measures_the_lsb(offset_ff):
-    channel = SyntheticChannel(k_mv=140.0, offset_ff=offset_ff, lsb_ff=2.45)
+    channel = SyntheticChannel(scale=1.0, offset_ff=offset_ff, lsb_ff=2.45)
     result = trim.trim(channel)
     assert result.lsb_ff == pytest.approx(2.45)
     assert abs(offset_ff + result.codes.signed_offset * 2.45) <= 1.225 + 1e-9
