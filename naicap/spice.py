@@ -225,6 +225,17 @@ class Session:
         self.sensor.signs(level)
         self.segments.append(Segment(codes, level, start, start + duration, reset))
 
+    def extend(self, duration):
+        """Hold the last segment longer; its reading is taken again."""
+        self.segments[-1].stop += duration
+        self.read = min(self.read, len(self.segments) - 1)
+
+    def period_mean(self, stop):
+        """Differential output over the carrier period that ends at stop."""
+        data = self.data
+        return (measure.window_mean(data["time"], data["v(outp)"], stop - PERIOD, stop)
+                - measure.window_mean(data["time"], data["v(outn)"], stop - PERIOD, stop))
+
     def advance(self):
         """Run to the end of the last segment; readings of the new ones."""
         if self.read == len(self.segments):
@@ -371,15 +382,24 @@ class Channel:
     Each request is held in one running session. A change of codes restarts
     the channel with RST, as the control logic does, and is read after
     settle_reset; a change of the sensor alone is read after settle_step.
+    A reading whose last two carrier periods still differ by more than
+    SETTLED of its step (or SETTLED_V) is held one period longer, up to
+    EXTENSION.
     """
+
+    SETTLED = 3e-3
+    SETTLED_V = 0.1e-3
+    EXTENSION = 300e-6
 
     def __init__(self, session, settle_first, settle_step, settle_reset):
         self.session = session
         self.settle_first = settle_first
         self.settle_step = settle_step
         self.settle_reset = settle_reset
+        self.last = 0.0
 
     def measure(self, requests):
+        values = []
         for codes, level in requests:
             segments = self.session.segments
             if not segments:
@@ -389,4 +409,20 @@ class Channel:
             else:
                 duration = self.settle_step
             self.session.hold(codes, level, duration)
-        return [reading.value for reading in self.session.advance()]
+            values.append(self._settled_reading())
+        return values
+
+    def _settled_reading(self):
+        segment = self.session.segments[-1]
+        limit = segment.stop + self.EXTENSION
+        while True:
+            (reading,) = self.session.advance()
+            change = reading.value - self.session.period_mean(segment.stop - PERIOD)
+            if abs(change) <= max(self.SETTLED_V, self.SETTLED * abs(reading.value - self.last)):
+                break
+            if segment.stop + PERIOD > limit:
+                raise SpiceError(f"{self.session.name}: output still moving by {change * 1e3:.3f} mV "
+                                 f"a period at {segment.stop * 1e6:.0f} us")
+            self.session.extend(PERIOD)
+        self.last = reading.value
+        return reading.value

@@ -70,21 +70,40 @@ def test_window_outside_the_run_fails():
 
 
 class Recorder:
-    """Stands in for a session: keeps the segments and reads their levels."""
+    """Stands in for a session: its output moves to 2 mV/fF of the level,
+    approaching it by the factor lag each carrier period."""
 
-    def __init__(self):
+    def __init__(self, lag=0.0):
         self.segments = []
         self.read = 0
+        self.lag = lag
+        self.name = "recorder"
 
     def hold(self, codes, level, duration):
         start = self.segments[-1].stop if self.segments else 0.0
         reset = bool(self.segments) and codes != self.segments[-1].codes
         self.segments.append(spice.Segment(codes, level, start, start + duration, reset))
 
+    def extend(self, duration):
+        self.segments[-1].stop += duration
+        self.read = min(self.read, len(self.segments) - 1)
+
+    def output(self, time):
+        value = 0.0
+        for segment in self.segments:
+            if segment.start < time:
+                periods = (time - segment.start) / spice.PERIOD
+                value += (segment.level * 2e-3 - value) * (1 - self.lag ** periods)
+        return value
+
+    def period_mean(self, stop):
+        return self.output(stop - spice.PERIOD / 2)
+
     def advance(self):
         fresh = self.segments[self.read:]
         self.read = len(self.segments)
-        return [spice.Reading(segment.level * 2e-3, 0.4, 0.7, 0.8, 0.0, 1.2) for segment in fresh]
+        return [spice.Reading(self.period_mean(segment.stop), 0.4, 0.7, 0.8, 0.0, 1.2)
+                for segment in fresh]
 
 
 def test_channel_times_each_kind_of_change():
@@ -97,6 +116,21 @@ def test_channel_times_each_kind_of_change():
     assert durations == pytest.approx([spice.RESET_START + 100e-6, 50e-6,
                                        spice.RESET_TIME + 30e-6, 50e-6])
     assert [segment.reset for segment in recorder.segments] == [False, False, True, False]
+
+
+def test_reading_waits_until_the_output_settles():
+    recorder = Recorder(lag=0.5)
+    channel = spice.Channel(recorder, settle_first=50e-6, settle_step=50e-6, settle_reset=50e-6)
+    (value,) = channel.measure([(Codes(), 30.0)])
+    assert value == pytest.approx(0.06, rel=spice.Channel.SETTLED)
+    assert recorder.segments[0].stop > spice.RESET_START + 50e-6
+
+
+def test_output_that_never_settles_fails():
+    recorder = Recorder(lag=0.99)
+    channel = spice.Channel(recorder, settle_first=50e-6, settle_step=50e-6, settle_reset=50e-6)
+    with pytest.raises(spice.SpiceError):
+        channel.measure([(Codes(), 30.0)])
 
 
 def test_steps_hold_until_the_edge():
