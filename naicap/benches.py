@@ -20,16 +20,18 @@ ZERO_SENSOR = (10.0, [10.0])
 STAIRCASE_SENSOR = (0.0, [25.0, 12.5, 12.5])
 
 # Least settling after the first RST, after a sensor step and after a code
-# change with its RST, from the output's low-pass (10 kHz, Q 0.7). In runs
-# of 400 us a segment at slow_cold was within 0.2 % of its step at these
-# times; a reading still moving then is held longer (spice.Channel). A
-# reading that starts near its final value (trimmed codes) is taken sooner.
-# The staircase climbs in equal steps, so the part of each step not yet
-# settled is the same at every level and the line fit takes it up as an
-# offset.
-FROM_ZERO = dict(settle_first=180e-6, settle_step=180e-6, settle_reset=135e-6)
-NEAR_ZERO = dict(settle_first=80e-6, settle_step=200e-6, settle_reset=80e-6)
-STAIRCASE = dict(settle_first=190e-6, settle_step=160e-6, settle_reset=160e-6)
+# change with its RST. The output's low-pass (10 kHz, Q 0.7) overshoots by
+# about 4 % and peaks 120 us after a step at slow_cold, so no reading is
+# taken before 130 us, where a flat top could pass for a settled output.
+# From there a reading is held until its last two carrier periods agree
+# (spice.Channel), which at slow_cold came within 0.2 % of a 400 us run.
+# A reading that starts near its final value (trimmed codes) has no such
+# overshoot and is taken sooner. The staircase climbs in equal steps, so
+# the part of each step not yet settled is the same at every level and the
+# line fit takes it up as an offset.
+FROM_ZERO = dict(settle_first=130e-6, settle_step=130e-6, settle_reset=130e-6)
+NEAR_ZERO = dict(settle_first=80e-6, settle_step=130e-6, settle_reset=80e-6)
+STAIRCASE = dict(settle_first=130e-6, settle_step=130e-6, settle_reset=130e-6)
 LONG = dict(settle_first=390e-6, settle_step=400e-6, settle_reset=360e-6)
 
 
