@@ -27,16 +27,19 @@ vph2 ph2 0 pulse(0 1 6u 1n 1n 4u 10u)
 bmix mix 0 v = (v(out) - v(in)) * (v(ph1) - v(ph2))
 bdif dif 0 v = v(in) - v(out)
 
-x1 in out rst ib vdd 0 naicap_dcfb
+vcell vdd vddc 0
+x1 in out rst ib vddc 0 naicap_dcfb
 
 .option method=gear reltol=1e-4
-.save v(in) v(out) v(mix) v(dif) i(vmeas)
+.save v(in) v(out) v(mix) v(dif) i(vmeas) i(vcell)
 
 .control
-* find the operating point and the replica current
+* find the operating point, the cell's own supply current and the dc load on OUT
 op
-let ir = i(vmeas) * 1e9
-echo "replica_na = $&ir"
+let icell = i(vcell) * 1e9
+echo "cell_supply_na = $&icell"
+let iout = i(vmeas) * 1e12
+echo "out_load_pa = $&iout"
 let d0 = (v(in) - v(out)) * 1e3
 echo "v_in_out_0pa_mv = $&d0"
 

@@ -5,7 +5,7 @@
 * ports so that a bench can add sensor elements of its own.
 .subckt naicap_tb VDD OUTP OUTN CAR INP INN
 + params: g4=0 g3=1 g2=1 g1=1 g0=1 os=0 o3=0 o2=0 o1=0 o0=0
-+ dc=0 trst=20u rsthi=1 p1lo=0 swing=1 acar=0
++ dc=0 trst=20u rsthi=1 p1lo=0 swing=1 acar=0 cbase=1p
 
 * supply, bias current and reference
 ibias VDD ibias 1u
@@ -52,9 +52,10 @@ ro2 o20 on2 1k
 ro1 o10 on1 1k
 ro0 o00 on0 1k
 
-* sensor: 1 pF electrodes with the imbalance split between them, 1 pF parasitic
-c1 CAR INP {1p + 0.5f*dc}
-c2 CAR INN {1p - 0.5f*dc}
+* sensor: 1 pF electrodes (cbase) with the imbalance split between them,
+* 1 pF parasitic
+c1 CAR INP {cbase + 0.5f*dc}
+c2 CAR INN {cbase - 0.5f*dc}
 cp1 INP 0 1p
 cp2 INN 0 1p
 

@@ -1,4 +1,4 @@
-naicap start-up from a supply ramp with 25 fF of imbalance
+naicap start-up with and without reset, and from a displaced dc state
 .include spice/naicap_ca.spice
 .include spice/naicap.spice
 .include benches/naicap_tb.spice
@@ -8,7 +8,14 @@ naicap start-up from a supply ramp with 25 fF of imbalance
 vdd vdd 0 pwl(0 0 20u {vdd})
 vref vref 0 {vdd}
 x1 vdd outp outn car inp inn naicap_tb dc=25 trst=50u
-.save v(outp) v(outn) v(vref)
+.save v(outp) v(outn) v(inp) v(inn) v(vref)
+
+* bench clamp that holds both summing nodes at 0.49 V until a run starts
+.model clamp sw(vt=0.5 vh=0.1 ron=1k roff=1e14)
+vdisp disp 0 0.49
+sdp inp disp hold 0 clamp
+sdn inn disp hold 0 clamp
+vhold hold 0 pwl(0 0 10n 0 20n 0)
 
 .control
 set wr_singlescale
@@ -17,13 +24,27 @@ op
 let vs = v(vref)
 set vsup = "$&vs"
 
-* start from the ramp
+* the channel started from its operating point at full supply; this run
+* goes first because its operating point solved after the ramp run has
+* stopped on a timestep error in the low-pass isolation diode
+alter @vdd[pwl] = [ 0 $vsup 1 $vsup ]
+tran 200n 500u
+wrdata normal.txt v(outp) v(outn)
+
+* start from the ramp with reset
+alter @vdd[pwl] = [ 0 0 20u $vsup ]
 tran 200n 1m
 wrdata ramp.txt v(outp) v(outn)
 
-* the same channel started from its operating point at full supply
+* start from the ramp with reset never asserted
+alter @v.x1.vrst[pulse] = [ 0 0 50u 10n 10n 1 2 ]
+tran 200n 750u
+wrdata norst.txt v(outp) v(outn)
+
+* start at full supply from the clamped state, reset never asserted
 alter @vdd[pwl] = [ 0 $vsup 1 $vsup ]
-tran 200n 1m
-wrdata normal.txt v(outp) v(outn)
+alter @vhold[pwl] = [ 0 1 10n 1 20n 0 ]
+tran 200n 750u
+wrdata displaced.txt v(outp) v(outn) v(inp) v(inn)
 .endc
 .end
