@@ -118,3 +118,53 @@ The changes made while building the first channel (separate dc feedback currents
      - minor
      - naicap_ctrl must assert RST from power-up until VDD and PHI1 run, with a power-on term if RSTN cannot be relied on. Listed with naicap_ctrl in signoff/pending.
      - start-up bench (RST held 50 µs); a start-up case with RSTN released early comes with naicap_ctrl.
+
+Cases from the review of the first channel
+------------------------------------------
+
+The channel of commit 083695c was run as a designer would run it at a review: under overload, from other start states, over 20 mismatch samples, and with its loops broken where they are. The runs used benches written for that review. The fixes below are in the design, and the benches named in the last column now show each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The sensor steps from +25 fF to ±300 fF for 100 µs and back. The summing nodes' common mode falls from 0.743 V to 0.633 V and climbs back at about 15 mV/ms, because the dc feedback's gate followed OUT alone and the feedback conducted unevenly in its two directions. The output stays 1.0 to 1.6 % high for more than 0.6 ms, and a full-scale reading creeps by +0.64 % over 4 ms.
+     - serious
+     - The pseudo-resistor's gates follow the soft minimum of IN and OUT. A buffer of NMOS series pairs in weak inversion, on IN and OUT in both orders, sets the replica's node, so the chain current goes as e^((OUT−Y)/UT) − e^((IN−Y)/UT), odd in IN − OUT. Each cell draws 46 to 51 nA more from IB.
+     - overload bench (``overload_recovery``, at most 300 µs, every corner at −20 and 85 °C, and ``cm_excursion_mv``); ``make creep``: −0.054 % over 4 ms at tt, input common mode +3.4 mV (schematic, before the arrays were drawn).
+   * - D2
+     - Started without RST, the channel read 2 % high after a supply ramp, and 3.7 % high from a displaced dc state (summing nodes near 0.49 V at fast_hot −20 °C), for milliseconds.
+     - serious
+     - The same dc feedback. It conducts more the further IN and OUT are apart, in either direction, so it pulls the summing nodes back. RST at power-up stays required and comes with naicap_ctrl.
+     - startup bench at every corner: ``norst_error_pct`` and ``displaced_error_pct`` (at most 0.5 % at 0.75 ms), against the start from the operating point.
+   * - D3
+     - The trim bench printed a passing ``offset_ff`` for a die whose gain code had clamped at 0.064 mV/fF and for one whose output common mode sat at 1.19 V. Only ``offset_ff`` is judged in the mismatch run.
+     - serious
+     - Every whole-channel run checks its own state in each reading window: the output common mode within 0.2 to 0.7 V, both OTA outputs more than 0.1 V from either rail, and the summing nodes' common mode within 50 mV of VCM. The trim and linearity sessions stop with the reason, the channel and supply decks print a failing figure with the reason. The trim bench prints ``gain_clamped``, ``offset_clamped`` and ``offset_clamped_neg`` as figures.
+     - ``tests/test_spice.py`` (a 1.19 V output level, OTA outputs at either rail, summing nodes at 0.49 V); every trim, linearity, channel and supply run.
+   * - D4
+     - At fast_hot the 15 offset units cover 32.2 fF. With the circuit's own offset of 0.33 ± 0.77 fF over 20 samples, a 3σ die with 30 fF of imbalance needs 32.6 fF, so its code clamps at 15.
+     - margin
+     - None. A clamped code leaves the part of the offset that the array cannot reach, 32.6 − 32.2 = 0.4 fF at 3σ, which is less than the half LSB (1.15 fF) that any die keeps. With the 0.6 fF drift over supply and temperature, such a die reads at most 1.0 fF against the 2 fF limit.
+     - ``test_offset_beyond_array_is_reported``; ``offset_clamped`` in every trim run, and the offset row in the mismatch run.
+   * - D5
+     - The channel bench with three mismatch samples at tt stopped in sample 3 at 36 µs, at a PHI2 edge, with "timestep too small" at ``x1.ibias``. The same sample ran at reltol 1e-4.
+     - minor
+     - The bench's bias source fed IBIAS with nothing on the pin but the bias diode's gates. The fixture now gives the source 1 pF, as a real source and pin have, and the sample runs at reltol 1e-3.
+     - ``signoff sim signoff/naicap.toml channel --corner tt --samples 3``: all three samples ran (1.917 to 1.923 mV/fF, drawn OTA); the 8-sample trim run in every sign-off.
+   * - D6
+     - Each ac analysis solves its own operating point again, so the comment that the reset-closed point carried over was wrong, and a margin could come from the latched state. A break of the CMFB loop at its control line gives 52.1° at fast_hot −20 °C (code 15), within −0.35° to +2.7° of the bench's H/(1 − H), whose sign is wrong below about 100 Hz. With RST closed, the differential loop has 53° to 58° at slow_cold and fast_hot −20 °C.
+     - minor
+     - The stability, amp_ac and amp_noise benches keep the operating point of each analysis (``option keepopinfo``), print the summing nodes' and the outputs' common mode from it, and fail the figure when either is more than 50 mV from VCM. The first ``op`` with the reset closed is gone. The CMFB margin stays above 45° with the drawn OTA (52.0° at fast_hot −20 °C). The RST-closed margin only matters while RST is high, when the channel's output is not read, so it is recorded here and judged by no row.
+     - stability bench at every corner at −20 and 85 °C prints ``op_in_cm_mv`` and ``op_out_cm_mv`` for each of its six analyses (1.8 mV and 2.2 mV at fast_hot −20 °C).
+   * - D7
+     - The input pair's flicker corner lies at 145 to 162 kHz, above the carrier, so flicker is about a third of the amplifier's noise power (the pair gives 48 % of it, the folding PMOS 34 %).
+     - minor
+     - None. With the first dc feedback, a pair of 80/1 µm gave 0.273 aF/√Hz at slow_cold 85 °C against 0.301, 60/0.7 µm 0.277 and 80/0.35 µm 0.273, but with each of them the small-signal benches found no working point at fast_hot −20 °C. The pair stays 40/0.35 µm, 70 % below the noise limit and 40 % below the stretch goal, and the OTA was drawn with it. The larger pairs were not tried again with the new dc feedback. The folding PMOS would need strong inversion, for which the 0.21 V across the two PMOS at 1.08 V does not leave room.
+     - amp_noise at every corner at −20 and 85 °C, on the drawn OTA.

@@ -21,7 +21,10 @@ def render(run_name):
     table = TABLE.read_text().strip()
     if not table.startswith("| Row |"):
         raise SystemExit(f"{TABLE} is not a specification table")
-    return f"{BEGIN}\nFrom {run_name}, on the schematic netlists.\n\n{table}\n{END}"
+    return (f"{BEGIN}\nFrom {run_name}, with the OTA and the feedback arrays extracted "
+            f"from their layouts (capacitance only) and the other cells on their schematics. "
+            f"signoff calls a row met on the schematic while any cell of its bench is one.\n\n"
+            f"{table}\n{END}")
 
 
 def main(argv=None):

@@ -15,7 +15,7 @@ naicap is an always-on readout channel for a capacitive MEMS accelerometer, buil
              IBIAS 1 uA -> naicap_bias -> OTA, dc feedback, low-pass     VCM 0.75 V -> CMFB
 ```
 
-The charge amplifier's feedback capacitor (Cf = 118.3 fF + 2.15 fF × GAIN) sets the gain, and MOSFETs in deep subthreshold across it, biased by a replica from the bias current, hold its dc point with a high-pass corner of 2.0 to 2.6 kHz at 85 °C in the run below. A 1 pF capacitor from the inverted carrier to each input cancels the carrier's common mode. The chopper demodulates the 100 kHz square wave, and a 10 kHz Sallen-Key low-pass leaves the dc level. The datasheet in `doc/datasheet.md` has the ports, conditions and block details.
+The charge amplifier's feedback capacitor (Cf = 115.2 fF + 2.36 fF × GAIN at tt, extracted) sets the gain, and MOSFETs in deep subthreshold across it hold its dc point. Their gates are biased by a replica from the bias current, referred to the soft minimum of the two ends, so the feedback conducts alike in both directions and the channel recovers from an overload in a few hundred microseconds. A 1 pF capacitor from the inverted carrier to each input cancels the carrier's common mode. The chopper demodulates the 100 kHz square wave, and a 10 kHz Sallen-Key low-pass leaves the dc level. The datasheet in `doc/datasheet.md` has the ports, conditions and block details.
 
 ## Results
 
@@ -47,11 +47,11 @@ From the sign-off run of commit ccd7592 (signoff run signoff/naicap.toml in a cl
 | router violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 <!-- end of results -->
 
-Every figure comes from ngspice on the schematic netlists of the leaf cells (xschem, netlisted by the Makefile) and the SPICE levels above them. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model is not written yet. The rows that are still open are listed in `signoff/pending`.
+Every figure comes from ngspice. The OTA and both feedback arrays are drawn (`layout/`, Magic scripts) and simulated from their extracted layouts, capacitance only; the other leaf cells are xschem schematics, and the levels above them SPICE. The real-number model and the control logic are not written yet. The rows that are still open are listed in `signoff/pending`.
 
 ## Quick start
 
-Run the channel at the typical corner (this netlists the leaf cells first):
+Run the channel at the typical corner (this installs the Python packages, netlists the leaf cells and draws the OTA and arrays first):
 
 ```
 make typical
@@ -63,7 +63,9 @@ Run the tests that CI runs:
 make test
 ```
 
-CI (`.ci/run`) installs the Python packages, netlists the cells, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. In the run named above, the sign-off took 1524 s on 8 cores, most of it in the 44 trim points (12 runs of 300 µs each).
+CI (`.ci/run`) installs what it uses, netlists and draws the cells, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` and its own CPU time.
+
+The sign-off's cost is counted in whole-channel transient, because machines differ in speed: about 65 ms in all, most of it in the 44 trim points (0.94 ms each at tt, up to about 1.2 ms at slow_cold, printed as `trim.transient_ms`) and the 6 linearity points. Long records are make targets outside CI: `make creep` (4 ms at full scale), `make settle` (the trim's readings against 400 µs ones) and `make mismatch` (the trim over 30 mismatch samples).
 
 ## Requirements
 
@@ -72,6 +74,8 @@ CI (`.ci/run`) installs the Python packages, netlists the cells, runs `make test
 | `signoff` | the project's sign-off tool: it runs the benches at every corner and holds each figure to the specification. Only its verdict SIGNOFF PASS is signed off; while rows stand in `signoff/pending` it ends SIGNOFF OPEN. |
 | ngspice 45 | all circuit simulation, one thread a run |
 | xschem | netlisting of the leaf cells, with the kit's xschemrc |
+| Magic | drawing the OTA and the feedback arrays from their scripts |
+| Netgen, KLayout | LVS and DRC, run by `signoff` |
 | IHP SG13G2 kit under `PDK_ROOT` | sg13_lv devices, cap_cmim, rhigh, isolbox |
 | Python 3 with numpy, scipy, pytest, matplotlib | the trim, the measurements, the tests and the plots |
 
@@ -79,10 +83,11 @@ CI (`.ci/run`) installs the Python packages, netlists the cells, runs `make test
 
 | Folder | Content |
 |---|---|
-| `xschem/` | leaf cells: naicap_ota, naicap_dcfb, naicap_cfarray, naicap_inject, naicap_demod, naicap_lpf, naicap_bias |
+| `xschem/` | leaf cells: naicap_ota, naicap_dcfb, naicap_cfarray, naicap_inject, naicap_demod, naicap_lpf, naicap_bias, and the bit slices naicap_cfslice and naicap_ofsslice |
 | `spice/` | naicap_ca (charge amplifier) and naicap (channel) |
+| `layout/` | Magic scripts of the drawn cells (naicap_ota, naicap_cfarray) and the script of their pictures |
 | `benches/` | ngspice decks and the bench fixture `naicap_tb.spice` |
-| `naicap/` | trim, measurements, the command benches (trim, linearity) and the report generator |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `naicap/` | trim, ngspice sessions, measurements, the command benches (trim, linearity, settle) and the report generator |
+| `signoff/` | sign-off configurations (the channel, and the drawn OTA and arrays each alone), the locked limits and the pending list |
 | `tests/` | pytest, with planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review and design failures |

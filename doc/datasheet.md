@@ -10,9 +10,9 @@ naicap reads a capacitive MEMS accelerometer. The sensor's common electrode is d
 | INP, INN | analog in | 0.75 V dc | sensor electrodes C1 and C2 |
 | CARB | analog in | 0.45/1.05 V square | inverted carrier, for the common-mode and offset injection |
 | VCM | analog in | 0.75 V | reference for the output common mode, gates only |
-| IBIAS | analog in | 1 µA into the pin | bias current |
+| IBIAS | analog in | 1 µA into the pin | bias current, with 1 pF on the pin in the benches |
 | PHI1, PHI2 | digital in | VDD swing | chopper phases |
-| GAIN4 to GAIN0 | digital in | VDD swing | Cf = 118.3 fF + 2.15 fF × GAIN |
+| GAIN4 to GAIN0 | digital in | VDD swing | Cf = 115.2 fF + 2.36 fF × GAIN at tt (extracted) |
 | OSIGN, OFS3 to OFS0 | digital in | VDD swing | OFS units of 2.3 fF, injected on INN (OSIGN = 0) or INP (OSIGN = 1) |
 | RST | digital in | VDD swing | closes a switch across each Cf |
 | OUTP, OUTN | analog out | 0.37 to 0.47 V common mode (low-pass block bench) | OUTP − OUTN = 2 mV/fF × (C1 − C2) |
@@ -26,7 +26,7 @@ naicap reads a capacitive MEMS accelerometer. The sensor's common electrode is d
 | Carrier | CAR and CARB at 0.75 V ± 0.3 V, 100 kHz, through 1 kΩ with 10 ns edges |
 | Phases | PHI1 high from 1 µs after the carrier's rising edge until 50 ns before its falling edge, PHI2 likewise in the low half, through 1 kΩ |
 | References | VCM 0.75 V through 1 kΩ, 1 µA into IBIAS |
-| Codes and RST | logic levels through 1 kΩ, RST high until 20 µs |
+| Codes and RST | logic levels through 1 kΩ; RST high for the first 10 to 50 µs of a run, and for 4 carrier periods after each code change in the trim |
 | Load | 2 pF on each output |
 
 The phases must fall before the carrier edge. Switches that open during the edge lose 0.5 to 0.9 % of the gain (chopper and low-pass transients run with `signoff sim` while the chopper was designed).
@@ -67,33 +67,53 @@ Noise is an estimate from `.noise` on the charge amplifier held in one chopper p
 
 ### Power-up
 
-RST must be high while the supply ramps and for a few carrier periods after it. With only the subthreshold feedback as a dc path, the summing nodes would start near 0 V and the outputs would stay at VDD for milliseconds. With RST released 50 µs after the start of a 20 µs ramp, the output settles within 1 mV in the time that the start-up bench reports.
+RST must be high while the supply ramps and for a few carrier periods after it. With RST released 50 µs after the start of a 20 µs ramp, the output settles within 1 mV in the time that the start-up bench reports (`settle_us`). The dc feedback conducts more the further its ends are apart, in either direction, so a channel that starts without RST, or from summing nodes held at 0.49 V, also pulls itself back to its working point. The start-up bench holds both starts to within 0.5 % of a start from the operating point at 0.75 ms (`norst_error_pct`, `displaced_error_pct`). RST at power-up is still required, because that recovery takes longer than the reset.
 
 ### Trim
 
-The trim runs at 1.2 V and 27 °C with the die's own sensor, and the codes are then held over supply and temperature.
+The trim runs at 1.2 V and 27 °C with the die's own sensor, and the codes are then held over supply and temperature. Each reading is the differential output averaged over one carrier period, taken once the output has settled: at least 130 µs after a change, then as soon as two successive carrier periods agree within 0.3 % of the change (or 0.1 mV). Every change of the codes asserts RST for 4 carrier periods, as the control logic will.
 
-1. The channel is run at GAIN = 15 with the sensor at rest, with a 20 fF step, and with OFS = 8 on INN. The step gives the sensitivity, and the OFS run gives the offset LSB in fF, so the nominal MIM value is never assumed.
-2. Because the sensitivity goes as 1/Cf with Cf = (55 + GAIN) units, GAIN is predicted from the mid-code sensitivity. The predicted code and its nearer neighbour are measured, and the trim predicts again from the better one and measures that code too if it is new. The code nearest 2 mV/fF is kept.
-3. OSIGN and OFS cancel the zero reading in measured LSBs and are corrected once by what is left at the chosen gain. A code beyond 15 (offset) or outside 0 to 31 (gain) is clamped and reported.
+1. At GAIN = 15 the output is read with the sensor at rest and after a known step of the sensor. The step gives the sensitivity, and GAIN is predicted from it, because the sensitivity goes as 1/Cf with Cf = (49 + GAIN) units.
+2. The predicted GAIN is read at rest and after a 20 fF step, with a first offset code chosen for the nominal 2.3 fF unit and at least 4 units from zero. The step gives the sensitivity at that code, and the change of the input-referred offset between the two codes gives the offset LSB in fF, so the MIM value is never assumed.
+3. If that sensitivity predicts another code, the other code is read too, and so is the neighbour when the prediction lies within 0.02 code of half-way. The code nearest 2 mV/fF is kept.
+4. OSIGN and OFS cancel the offset left at the chosen gain in measured LSBs. A code beyond 15 (offset) or outside 0 to 31 (gain) is clamped, and the trim bench prints `gain_clamped` and `offset_clamped` as figures.
 
-A trim takes 7 runs of 300 µs, or 9 where the gain bends with the code.
+The trim bench trims two dies in one run, with +30 fF and −30 fF of sensor imbalance. The mid-code step of step 1 goes from +30 fF to −30 fF, so it also reads the second die at rest, and that die's offset code comes from this reading and the LSB of step 2. Both dies' codes are then read at the point's supply and temperature. A trim point simulates 0.94 ms of the channel at tt and 1.15 to 1.22 ms at slow_cold (`transient_ms`).
+
+A run of 400 µs a reading (`make settle`, slow_cold at 1.08 V and −20 °C) put the trim bench's readings within 0.08 % of their steps, its held sensitivity within 0.18 % and its offsets within 0.04 fF.
+
+### Overload
+
+A shock of ±300 fF, ten times full scale, saturates the channel. The dc feedback's odd-symmetric conduction keeps the summing nodes' common mode within a few millivolts through it, and the output returns within 1 % of its reading in the time that the overload bench reports (`recovery_us`, 100 µs shocks of +300 fF and −300 fF from a reading at +25 fF).
 
 ## Blocks
 
 | Cell | Design | Current |
 |---|---|---|
 | naicap_ota | NMOS pair 40/0.35 µm at 7 µA per side with cascodes gated by VDD, PMOS folding sources, 1 µA output branches, CMFB of two NMOS pairs against VCM steering 1.5 µA of each folding current | 20.6 to 21.4 µA |
-| naicap_dcfb | per side six 0.15/2 µm PMOS in series from OUT to IN, gates from a 14-unit replica on OUT carrying about 5 nA, reset transmission gate | 5 to 6 nA from the OTA output |
-| naicap_cfarray | per side 55 fixed and 16, 8, 4, 2, 1 switched units of 1.14 × 1.15 µm, switches on the output side only | switching only |
-| naicap_inject | Ccm of 25.775 µm square (1 pF), offset units of 1.185 µm square (2.296 fF), select logic and transmission gates to CARB or VCM | switching only |
+| naicap_dcfb | per side six 0.15/2 µm PMOS in series between IN and OUT, gates from a 10-unit replica carrying about 5 nA from a node that a buffer of NMOS series pairs holds at the soft minimum of IN and OUT, reset transmission gate | 46 to 51 nA from IB |
+| naicap_cfarray | per side 49 fixed and 16, 8, 4, 2, 1 switched units of 1.14 × 1.15 µm, one instance a unit, switches on the output side only | switching only |
+| naicap_inject | Ccm of 25.775 µm square (1 pF), offset units of 1.185 µm square (2.296 fF), one instance a unit, select logic and transmission gates to CARB or VCM | switching only |
 | naicap_demod | four transmission gates (PMOS 2/0.13, NMOS 1/0.13 µm), two clock inverters a phase | below 0.04 µA |
 | naicap_lpf | per side R1 = R2 = 5.05 MΩ rhigh, C1 = 4.12 pF and C2 = 1.76 pF cap_cmim, NMOS follower 4/8 µm in an isolbox with body and well on its source, 2 µA cascoded sink | 4.0 µA |
 | naicap_bias | self-cascoded NMOS reference, PMOS outputs of 50 nA units: 1 µA to the OTA, 0.5 µA to the low-pass, 50 nA to each dc feedback | 3.1 µA with IBIAS |
 
-The currents in this table, and the other block figures below, come from the block benches (`benches/ota.sp`, `dcfb.sp`, `cfarray.sp`, `bias.sp`, `demod.sp`, `lpf.sp`) run with `signoff sim` at the three corners and at −20 and 85 °C while the cells were designed. They are not part of the sign-off run.
+The currents in this table come from the block benches (`benches/ota.sp`, `dcfb.sp`, `cfarray.sp`, `inject.sp`, `bias.sp`, `demod.sp`, `lpf.sp`) run with `signoff sim` at the three corners and at −20 and 85 °C while the cells were designed. They are not part of the sign-off run.
 
-The dc feedback conducts unevenly in its two directions, because its gate follows OUT. With the full-scale ±52 mV square wave at the amplifier output, V(IN) − V(OUT) settles at −28 to −35 mV, so the input common mode drops by that much at full scale.
+### Drawn core
+
+The OTA and both sides' feedback arrays are drawn by the Magic scripts `layout/naicap_ota.tcl` and `layout/naicap_cfarray.tcl` (`make layout`), checked by `signoff run signoff/naicap_ota.toml` and `signoff/naicap_cfarray.toml` (zero errors in the kit's KLayout deck, LVS against the schematics), and simulated extracted, with capacitance only, in every bench of the channel.
+
+| Cell | Area | Matching | Extracted figures |
+|---|---|---|---|
+| naicap_ota | 15005 µm² | input pair 4 + 4 units of 5 fingers as M1 M2 M2 M1 M1 M2 M2 M1 with dummies at both ends, folding PMOS 26 single fingers interleaved with dummies, a guard ring around every row | open-loop gain 79.3 dB at tt, 76.3 dB at slow_cold, 79.8 dB at fast_hot, 834 fF of wiring |
+| naicap_cfarray | 7415 µm² | 18 columns of 10 units, P × 4, dummy, N × 8, dummy, P × 4, every bit but bit 0 point-symmetric about the centre, a VCM Metal5 grid around every unit, a VCM TopMetal1 column between the sides, a substrate ring | Cf(0) 115.2 fF and Cf(15) 150.7 fF at tt, mean step 2.36 fF, every step within 0.07 LSB of it, Cf(0)/step 48.7 at all three corners |
+
+The areas come from those two sign-off runs of this version. The drawn unit of the array carries about 0.21 fF of its own TopMetal1 over its bottom plate, which is why 49 fixed units give the planned Cf. The array's VCM grid puts about 130 to 150 fF from each output to VCM.
+
+![Layout of the OTA](naicap_ota_layout.png)
+
+![Layout of both sides' feedback arrays](naicap_cfarray_layout.png)
 
 ## Plots
 

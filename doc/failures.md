@@ -57,3 +57,51 @@ Each entry is a failure met while designing the channel, with its cause and the 
 **Noise figure not measured.** `meas` does not work on a noise plot, and ngspice numbers plots across analyses. The noise bench runs one frequency point and reads `onoise_spectrum` from the noise plot directly.
 
 **Slow whole-channel runs.** A 400 µs channel run took 90 s with a 20 ns step limit and gear at reltol 1e-4. A 200 ns limit and reltol 1e-3 gave the same output within 0.05 % in 21 s for 300 µs, and the output is settled to 0.03 % at 250 µs, so the channel runs now last 300 µs.
+
+## Drawn OTA (layout/naicap_ota.tcl)
+
+**Stale layout reused.** A `.mag` file left in `build/layout` from an earlier drawing was loaded under the new one, so an old layout was overlaid or only one cell was written. The script now deletes it first and writes only the GDS.
+
+**Devices off their grid.** Magic's generator centres a device on its poly, not on its diffusion, so every device sat 0.095 µm low and the kit's deck found 219 M1.b errors. Devices are now placed with that offset.
+
+**Drain vias against the gate strap.** On fingers narrower than 0.4 µm the drain via came too close to the gate strap. The via now moves aside on such fingers, and the gate strap spans the gates only.
+
+**Figure from a netlist being rebuilt.** An amp_ac run made while the cells were being netlisted again gave a gain error of −95 %. A rerun on the finished netlist was clean, so runs and builds no longer share a tree.
+
+## Leaf schematics
+
+**Instance order moved a figure.** A first redraw of the chopper had the same devices in another order, and its loss went from 0.11461 % to 0.11528 % through the order of the equations alone. Writing the instances in the old order gave an identical netlist and the same figures, and it keeps each seeded mismatch sample the same die.
+
+**Missing slice symbol passed.** A slice symbol referenced by its bare name is not found, because the kit's xschemrc does not search the project's `xschem/` folder. xschem still exits 0 and writes `IS MISSING` lines, and the netlist check passed. The symbol is now referenced as `xschem/naicap_ofsslice.sym`, and the Makefile fails on `IS MISSING`.
+
+## Benches and sign-off time
+
+**A sign-off too long for a 2-core machine.** Each trim reading was a run of its own, 300 µs from power-up, so one trim point took 13 runs and the sign-off simulated about 200 ms of whole-channel transient. A trim point is now two ngspice sessions, one at 1.2 V and 27 °C and one at the point, each a single transient that is stopped between readings while codes, RST and the sensor switches are altered. A reading is taken when the output has settled after its own change, which takes 90 to 190 µs after RST and 180 to 200 µs after a step of the sensor.
+
+**Neighbour code measured in half the trim points.** The trim measured the neighbour of the best code whenever the new prediction lay within 0.05 code of half-way, and at tt and 1.32 V, 85 °C this happened in 4 of 8 samples, each time adding 355 µs. The predictions from mid code agree with the measured codes within about 0.03 code, so the band is now 0.02 code.
+
+**One mismatch sample stopped at a chopper edge.** IBIAS was fed by an ideal current source, with nothing on the pin but the bias diode's gates. At reltol 1e-3 one sample stopped at 36 µs with "timestep too small" at that node, and the same sample ran at reltol 1e-4. The fixture now gives the bias source the 1 pF that a real source and pin have.
+
+**Margins from an unchecked operating point.** The small-signal benches solved with the reset closed and then opened it, assuming the next analysis would start there. Each ac or noise analysis solves its own point again. The benches now keep the point that each analysis used (`option keepopinfo`) and fail the figure when the summing nodes or the outputs sit more than 50 mV from VCM.
+
+## dc feedback (naicap_dcfb), second design
+
+**Replica node 14 mV above its target.** The PMOS mirror that feeds the replica's node ran 20 % high, so the high-pass corner fell from 2.6 to 1.5 kHz. The replica went from 14 to 10 units, which brought the corner back to 2.3 to 2.4 kHz at tt.
+
+**Series pairs in one order only.** With IN and OUT on the two gates of a series pair in one order, the top device's drain weighted OUT above IN, and the replica's node moved by 6 mV in one carrier phase and 13 mV in the other. Both orders in parallel cancel it.
+
+**Replica node lagging at the carrier edges.** A 10 nA tail in the buffer rectified +4 to +9 mV at full scale. A 20 nA tail with 15 nA sourced into the node brought it to +2 to +3 mV.
+
+**Start-up reference run stopping.** The start from the operating point, solved after the ramp run, stopped with "timestep too small" in the low-pass isolation diode. It now runs first.
+
+## Drawn feedback arrays (layout/naicap_cfarray.tcl)
+
+**Smallest MIM drawn without a via.** Magic's cap generator insets the contact by 0.2 µm, so a 1.14 µm MIM got no Vmim. The script draws the units with `cap_surround 0`.
+
+**Generator devices failing the kit's deck.** With guard rings and gate contacts on one side, the switch transistors broke pSD.i/j, Metal2 spacing and the Metal1 and Metal2 minimum areas. `set_y_to_guard 0.6`, `gate_to_polycont 0.4` and pads drawn by the script fixed them.
+
+**Cf 15 % high when extracted.** TopMetal1 over each unit must be at least 1.64 µm wide, so it lies over the unit's Metal5 ring (about 0.29 fF a unit), and dummy units with both plates on the summing node added about 0.33 fF to each unit beside them. The channel read 1.73 mV/fF at mid code. The dummies are now on VCM behind a VCM Metal5 grid, and the fixed units went from 55 to 49 a side to take up the 0.21 fF that each unit still carries. Extracted Cf(15) is 150.7 fF at tt.
+
+**Uneven code steps (1.07 to 3.37 fF).** Bit tracks passed under summing-node metal at the bottom dummies and the strip ends. With the VCM grid and VCM plates under every strip and bar, the steps lie within 0.07 LSB.
+
+**49 fF between INP and INN.** The two sides' TopMetal1 strips alternated column by column. The sides are now grouped, with a VCM TopMetal1 column between them.
