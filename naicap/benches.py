@@ -65,18 +65,30 @@ def report_trim(result, label):
     report("offset_clamped", int(result.offset_clamped))
 
 
-def run_trim():
-    folder, trim_header, header, netlist = sessions()
-
-    # trim the die with +30 fF; the mid-code step to -30 fF reads the other die
-    progress("trim at 1.2 V, 27 C, sensor imbalance +30 fF and -30 fF")
+def trim_two_dies(folder, trim_header, netlist):
+    """Trim the die with +30 fF; the mid-code step to -30 fF reads the other die."""
     with spice.Session(folder, trim_header, netlist, spice.Sensor(*TRIM_SENSOR), "trim") as session:
         result = trim.trim(spice.Channel(session, **FROM_ZERO), IMBALANCE_FF,
                            mid_step_ff=-2 * IMBALANCE_FF)
-        elapsed = session.elapsed
-    report_trim(result, "pos")
     units = trim.offset_units(result.mid_offsets_ff[1], result.lsb_ff)
     negative, clamped = trim.codes_from_signed(result.codes.gain, units)
+    return result, negative, clamped, session
+
+
+def held_requests(result, negative):
+    """The other die first, then this one at rest and stepped."""
+    return [(negative, -IMBALANCE_FF), (result.codes, IMBALANCE_FF),
+            (result.codes, IMBALANCE_FF + trim.STEP_FF)]
+
+
+def run_trim():
+    folder, trim_header, header, netlist = sessions()
+
+    # trim both dies at 1.2 V and 27 C
+    progress("trim at 1.2 V, 27 C, sensor imbalance +30 fF and -30 fF")
+    result, negative, clamped, session = trim_two_dies(folder, trim_header, netlist)
+    elapsed = session.elapsed
+    report_trim(result, "pos")
     report("osign_neg", negative.osign)
     report("ofs_code_neg", negative.ofs)
     report("offset_clamped_neg", int(clamped))
@@ -84,11 +96,8 @@ def run_trim():
     # hold both dies' codes at the point's supply and temperature
     progress("held codes at the point")
     with spice.Session(folder, header, netlist, spice.Sensor(*TRIM_SENSOR), "held") as session:
-        zero_neg, zero_pos, stepped = spice.Channel(session, **NEAR_ZERO).measure([
-            (negative, -IMBALANCE_FF),
-            (result.codes, IMBALANCE_FF),
-            (result.codes, IMBALANCE_FF + trim.STEP_FF),
-        ])
+        zero_neg, zero_pos, stepped = spice.Channel(session, **NEAR_ZERO).measure(
+            held_requests(result, negative))
         elapsed += session.elapsed
     sensitivity = (stepped - zero_pos) / trim.STEP_FF * 1e3
     report("sensitivity_mv_per_ff", sensitivity)
@@ -139,17 +148,11 @@ def run_settle():
 
     # the trim point as the trim bench runs it
     progress("trim point with the bench's settling")
-    with spice.Session(folder, trim_header, netlist, spice.Sensor(*TRIM_SENSOR), "trim") as session:
-        result = trim.trim(spice.Channel(session, **FROM_ZERO), IMBALANCE_FF,
-                           mid_step_ff=-2 * IMBALANCE_FF)
-        trim_segments = list(session.segments)
-        short_trim = [reading.value for reading in _readings(session)]
-    units = trim.offset_units(result.mid_offsets_ff[1], result.lsb_ff)
-    negative, _ = trim.codes_from_signed(result.codes.gain, units)
-    held_requests = [(negative, -IMBALANCE_FF), (result.codes, IMBALANCE_FF),
-                     (result.codes, IMBALANCE_FF + trim.STEP_FF)]
+    result, negative, _, session = trim_two_dies(folder, trim_header, netlist)
+    trim_segments = list(session.segments)
+    short_trim = [reading.value for reading in _readings(session)]
     with spice.Session(folder, header, netlist, spice.Sensor(*TRIM_SENSOR), "held") as session:
-        short_held = spice.Channel(session, **NEAR_ZERO).measure(held_requests)
+        short_held = spice.Channel(session, **NEAR_ZERO).measure(held_requests(result, negative))
         held_segments = list(session.segments)
 
     # the same codes and levels, each held 400 us
