@@ -5,15 +5,20 @@ naicap channel sensitivity at mid trim codes
 .option method=gear reltol=1e-3
 
 * sensor at +25 fF, stepped to -25 fF at 220 us by a pair of 25 fF
-* capacitors of which one is switched in at a time
+* capacitors of which one is switched in at a time. The one that is out
+* has its plate shorted to the carrier, so it carries no charge, and the
+* switches change in the middle of a carrier edge.
 vdd vdd 0 {vdd}
 x1 vdd outp outn car inp inn naicap_tb dc=0 csw=25
 .model sensorswitch sw(vt=0.5 vh=0.1 ron=1 roff=1e14)
+.model sensorshort sw(vt=-0.4 vh=0.1 ron=1 roff=1e14)
 csp car ssp 25f
 sp ssp inp ctlp 0 sensorswitch
+sps ssp car 0 ctlp sensorshort
 vp ctlp 0 pwl(0 1 220u 1 220.01u 0)
 csn car ssn 25f
 sn ssn inn ctln 0 sensorswitch
+sns ssn car 0 ctln sensorshort
 vn ctln 0 pwl(0 0 220u 0 220.01u 1)
 .save v(outp) v(outn) v(inp) v(inn) v(x1.xdut.cap) v(x1.xdut.can) v(x1.vcm) v(vdd)
 

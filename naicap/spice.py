@@ -81,7 +81,11 @@ class Sensor:
 
     C1 - C2 is dc plus, for each pair, +weight or -weight: a pair is two equal
     capacitors from the carrier, one to each input, of which exactly one is
-    switched in, so C1 + C2 stays the same whatever the level.
+    switched in, so C1 + C2 stays the same whatever the level. A capacitor
+    that is out has its plate shorted to the carrier, so it carries no
+    charge when it is switched in. The switches change in the middle of a
+    carrier edge, where the carrier sits at the inputs' level, so a moving
+    electrode adds no dc step.
     """
 
     def __init__(self, dc_ff, weights_ff):
@@ -102,13 +106,17 @@ class Sensor:
                          f"and pairs of {self.weights} fF")
 
     def elements(self):
-        lines = [".model sensorswitch sw(vt=0.5 vh=0.1 ron=1 roff=1e14)"]
+        # the short opens at 0.5 V of control and the switch closes at 0.6 V,
+        # so the two never conduct together
+        lines = [".model sensorswitch sw(vt=0.5 vh=0.1 ron=1 roff=1e14)",
+                 ".model sensorshort sw(vt=-0.4 vh=0.1 ron=1 roff=1e14)"]
         for index, weight in enumerate(self.weights):
             for side, node in (("p", "inp"), ("n", "inn")):
                 name = f"{side}{index}"
                 lines += [
                     f"cs{name} car ss{name} {weight:.9g}f",
                     f"s{name} ss{name} {node} ctl{name} 0 sensorswitch",
+                    f"s{name}s ss{name} car 0 ctl{name} sensorshort",
                     f"v{name} ctl{name} 0 pwl(0 0 1 0)",
                 ]
         return lines

@@ -26,6 +26,7 @@ def test_sensor_elements_switch_one_capacitor_of_each_pair():
     assert "csp0 car ssp0 25f" in lines and "csn0 car ssn0 25f" in lines
     assert "sp0 ssp0 inp ctlp0 0 sensorswitch" in lines
     assert "sn0 ssn0 inn ctln0 0 sensorswitch" in lines
+    assert "sp0s ssp0 car 0 ctlp0 sensorshort" in lines
 
 
 def working(time, **levels):
