@@ -127,4 +127,4 @@ The plots are written by `make plots` (`naicap/plots.py`) from the waveforms of 
 
 ## Open items
 
-The rows, cells and faults in `signoff/pending` are not done yet. Because of the uneven conduction above, a full-scale reading creeps upward for a few milliseconds after the 300 µs that the benches use (`make creep`, recorded in the design review). The OTA's open-loop gain is 64.5 dB at slow_cold and 85 °C in its block bench (`benches/ota.sp`), below the plan's 72 dB, because the two top PMOS devices have only 0.27 V there. The held sensitivity at that point is in the table above.
+The rows, cells and faults in `signoff/pending` are not done yet: the real-number model, the control logic naicap_ctrl with its flow, their planted faults, and the macro's area, which needs every block drawn. The OTA's open-loop gain is 65 dB at slow_cold and 85 °C in its block bench (`benches/ota.sp`), below the plan's 72 dB, because the two top PMOS devices have only 0.27 V there. The held sensitivity at that point is in the table above. The dc feedback cell's own nonlinearity is 0.17 to 0.38 % in its block bench, above the plan's 0.2 % for it; the channel's nonlinearity row is in the table above.
