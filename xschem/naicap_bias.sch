@@ -68,7 +68,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=MC0 l=1u w=20u ng=2 m=1 model=sg13
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MN1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 80 0 0 {name=MC1 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -300 0 0 {name=MP0 l=4u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MP1 l=4u w=10u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MP1 l=4u w=15u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -300 0 0 {name=MP2 l=4u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -300 0 0 {name=MP3 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -300 0 0 {name=MP4 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -89,7 +89,7 @@ T {one unit, 0.5 uA reference} 240 240 0 0 0.15 0.15 {}
 T {MC0, MC1: cascodes at the density} 330 70 0 0 0.15 0.15 {}
 T {of the sinks, so X1 follows X0} 330 86 0 0 0.15 0.15 {}
 T {reference, 10 units} 240 -250 0 0 0.15 0.15 {}
-T {1 uA, 20 units} 440 -250 0 0 0.15 0.15 {}
+T {1.5 uA, 30 units: the OTA drives the drawn array's load} 440 -250 0 0 0.15 0.15 {}
 T {0.5 uA, 10 units} 600 -250 0 0 0.15 0.15 {}
 T {50 nA, 1 unit} 760 -250 0 0 0.15 0.15 {}
 T {50 nA, 1 unit} 920 -250 0 0 0.15 0.15 {}

@@ -267,3 +267,4 @@ C {lab_pin.sym} 1080 520 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 -60 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1140 -60 0 1 {name=l76 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1140 60 0 1 {name=l77 sig_type=std_logic lab=VDD}
+T {currents are given for 1 uA into IB; in the channel naicap_bias gives it 1.5 uA} -1060 640 0 0 0.15 0.15 {}
