@@ -142,7 +142,7 @@ The channel of commit 083695c was run as a designer would run it at a review: un
      - Started without RST, the channel read 2 % high after a supply ramp, and 3.7 % high from a displaced dc state (summing nodes near 0.49 V at fast_hot −20 °C), for milliseconds.
      - serious
      - The same dc feedback. It conducts more the further IN and OUT are apart, in either direction, so it pulls the summing nodes back. RST at power-up stays required and comes with naicap_ctrl.
-     - startup bench at every corner: ``norst_error_pct`` and ``displaced_error_pct`` (at most 0.5 % at 0.75 ms), against the start from the operating point.
+     - startup bench at every corner: ``norst_error_pct`` and ``displaced_error_pct`` (at most 0.5 % at 0.75 ms), against the start from the operating point. In the first full run with the drawn core both starts met it at tt and fast_hot (0.07 to 0.21 %), and the displaced start at slow_cold (0.33 %), but the start without RST read 0.81 % high at slow_cold, so that row stays open (see E1).
    * - D3
      - The trim bench printed a passing ``offset_ff`` for a die whose gain code had clamped at 0.064 mV/fF and for one whose output common mode sat at 1.19 V. Only ``offset_ff`` is judged in the mismatch run.
      - serious
@@ -168,3 +168,48 @@ The channel of commit 083695c was run as a designer would run it at a review: un
      - minor
      - None. With the first dc feedback, a pair of 80/1 µm gave 0.273 aF/√Hz at slow_cold 85 °C against 0.301, 60/0.7 µm 0.277 and 80/0.35 µm 0.273, but with each of them the small-signal benches found no working point at fast_hot −20 °C. The pair stays 40/0.35 µm, 70 % below the noise limit and 40 % below the stretch goal, and the OTA was drawn with it. The larger pairs were not tried again with the new dc feedback. The folding PMOS would need strong inversion, for which the 0.21 V across the two PMOS at 1.08 V does not leave room.
      - amp_noise at every corner at −20 and 85 °C, on the drawn OTA.
+
+Review of the changes to the plan
+---------------------------------
+
+The changes made in this work (the dc feedback referred to the soft minimum of its ends, 49 fixed units a side in the drawn array, the trim in ngspice sessions, the start-up and overload benches, the bias pin's capacitance) went to one more review, by reading and hand calculation, with only the specification and the plan as amended. Its cases were then checked against the first full sign-off run of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Only the pseudo-resistors set the summing nodes' common mode, and they charge the whole 3.3 pF of each node, so its time constant is 1.3 to 1.9 ms. A start without RST or from a displaced state comes within 0.5 % only after 0.73 to 1.24 ms by hand.
+     - serious
+     - None yet. The run agrees at slow_cold, where the start without RST reads 0.81 % high at 0.75 ms; the other starts met 0.5 %. The review's fix, a chopper window centred in each half period, changes the phase timing that naicap_ctrl and the datasheet set, so it is left to the logic's work. RST at power-up stays required.
+     - ``startup_norst``, open in ``signoff/pending``.
+   * - E2
+     - A bench sensor capacitor that was out since the operating point kept its charge from there, so switching it in put a dc step on the summing node, whose high-pass tail the reading could still carry.
+     - serious
+     - A capacitor that is out now has its plate shorted to the carrier, and the switches change in the middle of a carrier edge. Before this fix, ``make settle`` at slow_cold already put the readings within 0.08 % of their steps and the offsets within 0.04 fF of 400 µs readings.
+     - ``make settle``; ``test_sensor_elements_switch_one_capacitor_of_each_pair``.
+   * - E3
+     - The new dc feedback's own nonlinearity is 0.17 to 0.38 %, above its 0.2 % share. The first full run read 0.53 % FS at fast_hot −20 °C (0.64 % with every cell on its schematic).
+     - serious
+     - The replica went from 10 to 12 units, which lowers the chain's conductance by a sixth (corner 1.6 kHz at slow_cold 85 °C), and the linearity staircase holds each level to 0.1 % of its step, with a longer first level. A one-point run at fast_hot −20 °C then read 0.49 % FS.
+     - linearity bench at every corner at −20 and 85 °C.
+   * - E4
+     - The drawn array puts 130 to 150 fF from each output to VCM and 49 fF between the outputs, so the OTA's closed-loop bandwidth falls. The first full run read a phase of 5.29 to 5.37° at 85 °C.
+     - serious
+     - naicap_bias gives the OTA 1.5 µA instead of 1 µA, which scales every branch by 1.5 and its gain-bandwidth with it. One-point runs then read 2.0° and 3.4° at slow_cold, 1.8° and 3.2° at fast_hot (−20 and 85 °C). The supply current rises by about 10 µA, within the 60 µA limit.
+     - amp_ac (phase), stability and supply benches.
+   * - E5
+     - At the high MIM corner the gain step is 2.60 fF and half a step 0.88 to 0.93 %, not 0.8 %, so the sensitivity budget is about 2.7 % of 3 %.
+     - margin
+     - None. The held sensitivity row is met with the measured steps.
+     - sensitivity row at every corner.
+   * - E6
+     - The plan's CPU figure of 65 ms of whole-channel transient assumed the least settling times everywhere.
+     - minor
+     - The trim bench prints ``transient_ms`` for every point, and the README gives the count from the sign-off run.
+     - ``trim.transient_ms``, ``linearity.transient_ms``.

@@ -28,10 +28,11 @@ STAIRCASE_SENSOR = (0.0, [25.0, 12.5, 12.5])
 # A reading that starts near its final value (trimmed codes) has no such
 # overshoot and is taken sooner. The staircase climbs in equal steps, so
 # the part of each step not yet settled is the same at every level and the
-# line fit takes it up as an offset.
+# line fit takes it up as an offset; its first level comes from zero, twice
+# as far, so it gets longer, and every level is held to 0.1 %.
 FROM_ZERO = dict(settle_first=130e-6, settle_step=130e-6, settle_reset=130e-6)
 NEAR_ZERO = dict(settle_first=80e-6, settle_step=130e-6, settle_reset=80e-6)
-STAIRCASE = dict(settle_first=130e-6, settle_step=130e-6, settle_reset=130e-6)
+STAIRCASE = dict(settle_first=250e-6, settle_step=130e-6, settle_reset=130e-6, settled=1e-3)
 LONG = dict(settle_first=390e-6, settle_step=400e-6, settle_reset=360e-6)
 
 

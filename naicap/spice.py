@@ -384,6 +384,9 @@ def differential(data):
     return data["v(outp)"] - data["v(outn)"]
 
 
+SETTLED = 3e-3
+
+
 class Channel:
     """The channel as the trim sees it: codes and imbalance in, volts out.
 
@@ -391,19 +394,19 @@ class Channel:
     the channel with RST, as the control logic does, and is read after
     settle_reset; a change of the sensor alone is read after settle_step.
     A reading whose last two carrier periods still differ by more than
-    SETTLED of its step (or SETTLED_V) is held one period longer, up to
+    settled of its step (or SETTLED_V) is held one period longer, up to
     EXTENSION.
     """
 
-    SETTLED = 3e-3
     SETTLED_V = 0.1e-3
     EXTENSION = 300e-6
 
-    def __init__(self, session, settle_first, settle_step, settle_reset):
+    def __init__(self, session, settle_first, settle_step, settle_reset, settled=SETTLED):
         self.session = session
         self.settle_first = settle_first
         self.settle_step = settle_step
         self.settle_reset = settle_reset
+        self.settled = settled
         self.last = 0.0
 
     def measure(self, requests):
@@ -426,7 +429,7 @@ class Channel:
         while True:
             (reading,) = self.session.advance()
             change = reading.value - self.session.period_mean(segment.stop - PERIOD)
-            if abs(change) <= max(self.SETTLED_V, self.SETTLED * abs(reading.value - self.last)):
+            if abs(change) <= max(self.SETTLED_V, self.settled * abs(reading.value - self.last)):
                 break
             if segment.stop + PERIOD > limit:
                 raise SpiceError(f"{self.session.name}: output still moving by {change * 1e3:.3f} mV "

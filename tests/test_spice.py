@@ -123,7 +123,7 @@ def test_reading_waits_until_the_output_settles():
     recorder = Recorder(lag=0.5)
     channel = spice.Channel(recorder, settle_first=50e-6, settle_step=50e-6, settle_reset=50e-6)
     (value,) = channel.measure([(Codes(), 30.0)])
-    assert value == pytest.approx(0.06, rel=spice.Channel.SETTLED)
+    assert value == pytest.approx(0.06, rel=spice.SETTLED)
     assert recorder.segments[0].stop > spice.RESET_START + 50e-6
 
 

@@ -150,7 +150,7 @@ T {mean buffer: series pairs give} 330 170 0 0 0.2 0.2 {}
 T {Y = soft minimum of IN and OUT,} 330 190 0 0 0.2 0.2 {}
 T {both orders on the IN, OUT side;} 330 210 0 0 0.2 0.2 {}
 T {0.3/2 keeps the gate on IN small} 330 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -100 0 0 {name=MR l=2u w=1.5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -100 0 0 {name=MR l=2u w=1.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 980 -100 1010 -100 {}
 C {lab_pin.sym} 1010 -100 0 0 {name=l23 sig_type=std_logic lab=VDD}
 N 440 -610 440 -200 {}
@@ -159,8 +159,8 @@ N 380 -200 440 -200 {lab=Y}
 N 440 -200 500 -200 {lab=Y}
 N 500 -200 980 -200 {lab=Y}
 N 980 -130 980 -200 {}
-T {replica on Y, 10 units of 0.15/2,} 1000 -150 0 0 0.2 0.2 {}
-T {sets RP for about 5 nA} 1000 -130 0 0 0.2 0.2 {}
+T {replica on Y, 12 units of 0.15/2,} 1000 -150 0 0 0.2 0.2 {}
+T {sets RP for about 5 nA; 12, not 10, for linearity when cold} 1000 -130 0 0 0.2 0.2 {}
 N 940 -100 920 -100 {}
 N 920 -100 920 -40 {}
 N 920 -40 980 -40 {}
