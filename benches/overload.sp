@@ -2,7 +2,9 @@ naicap recovery from a +300 fF and a -300 fF sensor shock
 .include spice/naicap_ca.spice
 .include spice/naicap.spice
 .include benches/naicap_tb.spice
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-4
+* At -20 C and reltol 1e-3 ngspice stopped during the shocks with "timestep
+* too small" in the low-pass isolation diode; 1e-4 runs through.
 
 * The sensor reads +25 fF, then +300 fF from 200 to 300 us and -300 fF from
 * 700 to 800 us, each shock followed by at least 300 us to recover in. C1 + C2 stays 2 pF: each electrode keeps 850 fF in the

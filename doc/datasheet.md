@@ -90,15 +90,15 @@ A shock of ±300 fF, ten times full scale, saturates the channel. The dc feedbac
 
 | Cell | Design | Current |
 |---|---|---|
-| naicap_ota | NMOS pair 40/0.35 µm at 7 µA per side with cascodes gated by VDD, PMOS folding sources, 1 µA output branches, CMFB of two NMOS pairs against VCM steering 1.5 µA of each folding current | 20.6 to 21.4 µA |
-| naicap_dcfb | per side six 0.15/2 µm PMOS in series between IN and OUT, gates from a 10-unit replica carrying about 5 nA from a node that a buffer of NMOS series pairs holds at the soft minimum of IN and OUT, reset transmission gate | 46 to 51 nA from IB |
+| naicap_ota | NMOS pair 40/0.35 µm at 10.5 µA per side with cascodes gated by VDD, PMOS folding sources, 1.5 µA output branches, CMFB of two NMOS pairs against VCM steering 2.25 µA of each folding current; every branch scales with the 1.5 µA into IB | 31 to 32 µA |
+| naicap_dcfb | per side six 0.15/2 µm PMOS in series between IN and OUT, gates from a 12-unit replica carrying about 5 nA from a node that a buffer of NMOS series pairs holds at the soft minimum of IN and OUT, reset transmission gate | 46 to 51 nA from IB |
 | naicap_cfarray | per side 49 fixed and 16, 8, 4, 2, 1 switched units of 1.14 × 1.15 µm, one instance a unit, switches on the output side only | switching only |
 | naicap_inject | Ccm of 25.775 µm square (1 pF), offset units of 1.185 µm square (2.296 fF), one instance a unit, select logic and transmission gates to CARB or VCM | switching only |
 | naicap_demod | four transmission gates (PMOS 2/0.13, NMOS 1/0.13 µm), two clock inverters a phase | below 0.04 µA |
 | naicap_lpf | per side R1 = R2 = 5.05 MΩ rhigh, C1 = 4.12 pF and C2 = 1.76 pF cap_cmim, NMOS follower 4/8 µm in an isolbox with body and well on its source, 2 µA cascoded sink | 4.0 µA |
-| naicap_bias | self-cascoded NMOS reference, PMOS outputs of 50 nA units: 1 µA to the OTA, 0.5 µA to the low-pass, 50 nA to each dc feedback | 3.1 µA with IBIAS |
+| naicap_bias | self-cascoded NMOS reference, PMOS outputs of 50 nA units: 1.5 µA to the OTA, 0.5 µA to the low-pass, 50 nA to each dc feedback | 3.6 µA with IBIAS |
 
-The currents in this table come from the block benches (`benches/ota.sp`, `dcfb.sp`, `cfarray.sp`, `inject.sp`, `bias.sp`, `demod.sp`, `lpf.sp`) run with `signoff sim` at the three corners and at −20 and 85 °C while the cells were designed. They are not part of the sign-off run.
+The OTA's current is its block bench's 20.6 to 21.4 µA at 1 µA into IB, scaled to the 1.5 µA that naicap_bias now gives it, so that it drives the drawn array's load. The other currents in this table come from the block benches (`benches/ota.sp`, `dcfb.sp`, `cfarray.sp`, `inject.sp`, `bias.sp`, `demod.sp`, `lpf.sp`) run with `signoff sim` at the three corners and at −20 and 85 °C while the cells were designed. They are not part of the sign-off run.
 
 ### Drawn core
 
