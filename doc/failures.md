@@ -105,3 +105,13 @@ Each entry is a failure met while designing the channel, with its cause and the 
 **Uneven code steps (1.07 to 3.37 fF).** Bit tracks passed under summing-node metal at the bottom dummies and the strip ends. With the VCM grid and VCM plates under every strip and bar, the steps lie within 0.07 LSB.
 
 **49 fF between INP and INN.** The two sides' TopMetal1 strips alternated column by column. The sides are now grouped, with a VCM TopMetal1 column between them.
+
+## Channel with the drawn core
+
+**Phase over 5° at 85 °C.** With the drawn array in the channel, the charge amplifier's phase at the carrier read 5.29 to 5.37° at 85 °C (3.2 to 3.4° at −20 °C), against 0.86° with every cell on its schematic. The array's VCM grid puts 130 to 150 fF from each output to VCM and 49 fF between the outputs, and the OTA's closed-loop bandwidth fell with that load. naicap_bias now gives the OTA 1.5 µA instead of 1 µA, and the phase read 3.2 to 3.4° at 85 °C at slow_cold and fast_hot.
+
+**Nonlinearity over 0.5 % FS when cold.** The first full run with the new dc feedback read 0.53 % FS at fast_hot −20 °C (0.64 % with every cell on its schematic). The soft minimum makes the chain conduct much more at the peaks of the full-scale signal, and the amplifier's droop grows with the signal. A replica of 12 units instead of 10 lowers the chain's conductance by a sixth, and the staircase now holds each level to 0.1 % of its step; one run at fast_hot −20 °C then read 0.49 % FS.
+
+**Overload runs stopping when cold.** At −20 °C and reltol 1e-3, all three overload runs stopped during a shock with "timestep too small", in the low-pass isolation diode or at VCM. The overload bench runs at reltol 1e-4, which ran through at tt −20 °C (recovery 187 µs).
+
+**A bench edited during a sign-off run.** Six mismatch points of a sign-off run failed with "unknown subckt" because the session code was being edited while the run imported it. Sign-off runs now use a clone of their own.
