@@ -2,7 +2,9 @@ naicap start-up with and without reset, and from a displaced dc state
 .include spice/naicap_ca.spice
 .include spice/naicap.spice
 .include benches/naicap_tb.spice
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-4
+* At slow_cold and reltol 1e-3 ngspice stopped during the supply ramp with
+* "timestep too small" in the low-pass isolation diode; 1e-4 runs through.
 
 * supply ramps from 0 V in 20 us; reset held until 50 us
 vdd vdd 0 pwl(0 0 20u {vdd})
