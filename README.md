@@ -65,7 +65,7 @@ make test
 
 CI (`.ci/run`) installs what it uses, netlists and draws the cells, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` and its own CPU time.
 
-The sign-off's cost is counted in whole-channel transient, because machines differ in speed: about 65 ms in all, most of it in the 44 trim points (0.94 ms each at tt, up to about 1.2 ms at slow_cold, printed as `trim.transient_ms`) and the 6 linearity points. Long records are make targets outside CI: `make creep` (4 ms at full scale), `make settle` (the trim's readings against 400 µs ones) and `make mismatch` (the trim over 30 mismatch samples).
+The sign-off's cost is counted in whole-channel transient, because machines differ in speed. In the clean-clone run of commit d0bca8e it simulated 74.5 ms: 49.6 ms in the 44 trim points (0.91 to 1.34 ms each, printed as `trim.transient_ms`), 9.1 ms in the 6 linearity points, 7.8 ms in the start-up bench, 6.6 ms in the overload bench (1.2 ms a point since, 7.2 ms in all) and 1.4 ms in the channel and supply benches. That run took 3555 s of wall time for `signoff/naicap.toml` on 8 cores and 421 CPU-minutes in all, so a 2-core machine would need about three and a half hours, more than CI's two. Long records are make targets outside CI: `make creep` (4 ms at full scale), `make settle` (the trim's readings against 400 µs ones) and `make mismatch` (the trim over 30 mismatch samples).
 
 ## Requirements
 

@@ -1,6 +1,6 @@
 # naicap datasheet
 
-naicap reads a capacitive MEMS accelerometer. The sensor's common electrode is driven by a 100 kHz carrier, and the channel gives a differential dc output of 2 mV/fF of C1 − C2 over ±50 fF. It runs from one 1.08 to 1.32 V supply at 27.7 µA (tt, bias current included) and is meant to stay on while the microcontroller sleeps.
+naicap reads a capacitive MEMS accelerometer. The sensor's common electrode is driven by a 100 kHz carrier, and the channel gives a differential dc output of 2 mV/fF of C1 − C2 over ±50 fF. It runs from one 1.08 to 1.32 V supply at 38.2 µA (tt, bias current included) and is meant to stay on while the microcontroller sleeps.
 
 ## Pins
 
@@ -78,13 +78,15 @@ The trim runs at 1.2 V and 27 °C with the die's own sensor, and the codes are t
 3. If that sensitivity predicts another code, the other code is read too, and so is the neighbour when the prediction lies within 0.02 code of half-way. The code nearest 2 mV/fF is kept.
 4. OSIGN and OFS cancel the offset left at the chosen gain in measured LSBs. A code beyond 15 (offset) or outside 0 to 31 (gain) is clamped, and the trim bench prints `gain_clamped` and `offset_clamped` as figures.
 
-The trim bench trims two dies in one run, with +30 fF and −30 fF of sensor imbalance. The mid-code step of step 1 goes from +30 fF to −30 fF, so it also reads the second die at rest, and that die's offset code comes from this reading and the LSB of step 2. Both dies' codes are then read at the point's supply and temperature. A trim point simulates 0.94 ms of the channel at tt and 1.15 to 1.22 ms at slow_cold (`transient_ms`).
+The trim bench trims two dies in one run, with +30 fF and −30 fF of sensor imbalance. The mid-code step of step 1 goes from +30 fF to −30 fF, so it also reads the second die at rest, and that die's offset code comes from this reading and the LSB of step 2. Both dies' codes are then read at the point's supply and temperature. In the clean-clone sign-off run of commit d0bca8e a trim point simulated 0.91 to 1.34 ms of the channel (`transient_ms`); the points above 1.2 ms are the mismatch samples at tt whose gain lies near half-way between two codes, where a second code is read.
 
-A run of 400 µs a reading (`make settle`, slow_cold at 1.08 V and −20 °C) put the trim bench's readings within 0.08 % of their steps, its held sensitivity within 0.18 % and its offsets within 0.04 fF.
+A run of 400 µs a reading (`make settle`, slow_cold at 1.08 V and −20 °C, before the arrays were drawn) put the trim bench's readings within 0.08 % of their steps, its held sensitivity within 0.18 % and its offsets within 0.04 fF.
+
+The trim over 30 mismatch samples (`make mismatch`) has not been run yet. The sign-off's own mismatch run has 8 samples, in the table above.
 
 ### Overload
 
-A shock of ±300 fF, ten times full scale, saturates the channel. The dc feedback's odd-symmetric conduction keeps the summing nodes' common mode within a few millivolts through it, and the output returns within 1 % of its reading in the time that the overload bench reports (`recovery_us`, 100 µs shocks of +300 fF and −300 fF from a reading at +25 fF).
+A shock of ±300 fF, six times full scale, saturates the channel. The dc feedback's odd-symmetric conduction keeps the summing nodes' common mode within 4 to 41 mV through it, and the output returns within 1 % of its reading in the time that the overload bench reports (`recovery_us`, 100 µs shocks of +300 fF and −300 fF from a reading at +25 fF): 107 to 217 µs in the clean-clone run of commit d0bca8e. In that run the point at slow_cold −20 °C failed, because the reading before the shocks was taken at 200 µs, while the channel was still settling from power-up; the shocks now come 100 µs later.
 
 ## Blocks
 
