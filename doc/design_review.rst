@@ -137,12 +137,12 @@ The channel of commit 083695c was run as a designer would run it at a review: un
      - The sensor steps from +25 fF to ±300 fF for 100 µs and back. The summing nodes' common mode falls from 0.743 V to 0.633 V and climbs back at about 15 mV/ms, because the dc feedback's gate followed OUT alone and the feedback conducted unevenly in its two directions. The output stays 1.0 to 1.6 % high for more than 0.6 ms, and a full-scale reading creeps by +0.64 % over 4 ms.
      - serious
      - The pseudo-resistor's gates follow the soft minimum of IN and OUT. A buffer of NMOS series pairs in weak inversion, on IN and OUT in both orders, sets the replica's node, so the chain current goes as e^((OUT−Y)/UT) − e^((IN−Y)/UT), odd in IN − OUT. Each cell draws 46 to 51 nA more from IB.
-     - overload bench (``overload_recovery``, at most 300 µs, every corner at −20 and 85 °C, and ``cm_excursion_mv``); ``make creep``: −0.054 % over 4 ms at tt, input common mode +3.4 mV (schematic, before the arrays were drawn).
+     - overload bench (``overload_recovery``, at most 300 µs, every corner at −20 and 85 °C, and ``cm_excursion_mv``): 107 to 217 µs in the clean-clone run of commit d0bca8e, and 4 to 41 mV. Its point at slow_cold −20 °C took the reading before the shocks too early there, and the shocks now start 100 µs later. ``make creep``: −0.054 % over 4 ms at tt, input common mode +3.4 mV (schematic, before the arrays were drawn).
    * - D2
      - Started without RST, the channel read 2 % high after a supply ramp, and 3.7 % high from a displaced dc state (summing nodes near 0.49 V at fast_hot −20 °C), for milliseconds.
      - serious
      - The same dc feedback. It conducts more the further IN and OUT are apart, in either direction, so it pulls the summing nodes back. RST at power-up stays required and comes with naicap_ctrl.
-     - startup bench at every corner: ``norst_error_pct`` and ``displaced_error_pct`` (at most 0.5 % at 0.75 ms), against the start from the operating point. In the first full run with the drawn core both starts met it at tt and fast_hot (0.07 to 0.21 %), and the displaced start at slow_cold (0.33 %), but the start without RST read 0.81 % high at slow_cold, so that row stays open (see E1).
+     - startup bench at every corner: ``norst_error_pct`` and ``displaced_error_pct`` (at most 0.5 % at 0.75 ms), against the start from the operating point. In the first full run with the drawn core both starts met it at tt and fast_hot (0.07 to 0.21 %), and the displaced start at slow_cold (0.33 %), but the start without RST read 0.81 % high at slow_cold, so that row stays open (see E1). In the clean-clone run of commit d0bca8e the slow_cold start-up runs stopped on a timestep error; the bench now runs at reltol 1e-4.
    * - D3
      - The trim bench printed a passing ``offset_ff`` for a die whose gain code had clamped at 0.064 mV/fF and for one whose output common mode sat at 1.19 V. Only ``offset_ff`` is judged in the mismatch run.
      - serious
@@ -196,12 +196,12 @@ The changes made in this work (the dc feedback referred to the soft minimum of i
    * - E3
      - The new dc feedback's own nonlinearity is 0.17 to 0.38 %, above its 0.2 % share. The first full run read 0.53 % FS at fast_hot −20 °C (0.64 % with every cell on its schematic).
      - serious
-     - The replica went from 10 to 12 units, which lowers the chain's conductance by a sixth (corner 1.6 kHz at slow_cold 85 °C), and the linearity staircase holds each level to 0.1 % of its step, with a longer first level. A one-point run at fast_hot −20 °C then read 0.49 % FS.
+     - The replica went from 10 to 12 units, which lowers the chain's conductance by a sixth (corner 1.6 kHz at slow_cold 85 °C), and the linearity staircase holds each level to 0.1 % of its step, with a longer first level. The clean-clone run of commit d0bca8e read 0.14 to 0.43 % FS over the six points.
      - linearity bench at every corner at −20 and 85 °C.
    * - E4
      - The drawn array puts 130 to 150 fF from each output to VCM and 49 fF between the outputs, so the OTA's closed-loop bandwidth falls. The first full run read a phase of 5.29 to 5.37° at 85 °C.
      - serious
-     - naicap_bias gives the OTA 1.5 µA instead of 1 µA, which scales every branch by 1.5 and its gain-bandwidth with it. One-point runs then read 2.0° and 3.4° at slow_cold, 1.8° and 3.2° at fast_hot (−20 and 85 °C). The supply current rises by about 10 µA, within the 60 µA limit.
+     - naicap_bias gives the OTA 1.5 µA instead of 1 µA, which scales every branch by 1.5 and its gain-bandwidth with it. The clean-clone run of commit d0bca8e read a phase of 2.0 to 3.6°, phase margins of 83.6° (differential) and 77.9° (common mode) at the least, and 38.2 µA at tt, within the 60 µA limit.
      - amp_ac (phase), stability and supply benches.
    * - E5
      - At the high MIM corner the gain step is 2.60 fF and half a step 0.88 to 0.93 %, not 0.8 %, so the sensitivity budget is about 2.7 % of 3 %.
@@ -209,7 +209,7 @@ The changes made in this work (the dc feedback referred to the soft minimum of i
      - None. The held sensitivity row is met with the measured steps.
      - sensitivity row at every corner.
    * - E6
-     - The plan's CPU figure of 65 ms of whole-channel transient assumed the least settling times everywhere.
+     - The plan's CPU figure of 65 ms of whole-channel transient assumed the least settling times everywhere, and the review counted about 90 ms with second gain codes.
      - minor
-     - The trim bench prints ``transient_ms`` for every point, and the README gives the count from the sign-off run.
+     - None yet. The clean-clone run of commit d0bca8e simulated 74.5 ms, over the 70 ms aimed at: its trim points took 0.91 to 1.34 ms, the longer ones mismatch samples at tt whose gain lies near half-way between two codes. It used 421 CPU-minutes, which a 2-core machine cannot finish in CI's 120 minutes.
      - ``trim.transient_ms``, ``linearity.transient_ms``.
