@@ -137,12 +137,12 @@ The channel of commit 083695c was run as a designer would run it at a review: un
      - The sensor steps from +25 fF to ±300 fF for 100 µs and back. The summing nodes' common mode falls from 0.743 V to 0.633 V and climbs back at about 15 mV/ms, because the dc feedback's gate followed OUT alone and the feedback conducted unevenly in its two directions. The output stays 1.0 to 1.6 % high for more than 0.6 ms, and a full-scale reading creeps by +0.64 % over 4 ms.
      - serious
      - The pseudo-resistor's gates follow the soft minimum of IN and OUT. A buffer of NMOS series pairs in weak inversion, on IN and OUT in both orders, sets the replica's node, so the chain current goes as e^((OUT−Y)/UT) − e^((IN−Y)/UT), odd in IN − OUT. Each cell draws 46 to 51 nA more from IB.
-     - overload bench (``overload_recovery``, at most 300 µs, every corner at −20 and 85 °C, and ``cm_excursion_mv``): 107 to 217 µs in the clean-clone run of commit d0bca8e, and 4 to 41 mV. Its point at slow_cold −20 °C took the reading before the shocks too early there, and the shocks now start 100 µs later. ``make creep``: −0.054 % over 4 ms at tt, input common mode +3.4 mV (schematic, before the arrays were drawn).
+     - overload bench (``overload_recovery``, at most 300 µs, every corner at −20 and 85 °C, and ``cm_excursion_mv``): 107 to 257 µs in the clean-clone run of commit b566b51, after the shocks were moved 100 µs later so that the reading before them has settled at slow_cold −20 °C; 4 to 41 mV in the run of commit d0bca8e. ``make creep``: −0.054 % over 4 ms at tt, input common mode +3.4 mV (schematic, before the arrays were drawn).
    * - D2
      - Started without RST, the channel read 2 % high after a supply ramp, and 3.7 % high from a displaced dc state (summing nodes near 0.49 V at fast_hot −20 °C), for milliseconds.
      - serious
      - The same dc feedback. It conducts more the further IN and OUT are apart, in either direction, so it pulls the summing nodes back. RST at power-up stays required and comes with naicap_ctrl.
-     - startup bench at every corner: ``norst_error_pct`` and ``displaced_error_pct`` (at most 0.5 % at 0.75 ms), against the start from the operating point. In the first full run with the drawn core both starts met it at tt and fast_hot (0.07 to 0.21 %), and the displaced start at slow_cold (0.33 %), but the start without RST read 0.81 % high at slow_cold, so that row stays open (see E1). In the clean-clone run of commit d0bca8e the slow_cold start-up runs stopped on a timestep error; the bench now runs at reltol 1e-4.
+     - startup bench at every corner: ``norst_error_pct`` and ``displaced_error_pct`` (at most 0.5 % at 0.75 ms), against the start from the operating point. In the first full run with the drawn core both starts met it at tt and fast_hot (0.07 to 0.21 %), and the displaced start at slow_cold (0.33 %), but the start without RST read 0.81 % high at slow_cold, so that row stays open (see E1). In the clean-clone runs of commits d0bca8e and b566b51 ngspice could not solve the start-up bench at slow_cold, at reltol 1e-3 or 1e-4, so the start-up rows stand open there.
    * - D3
      - The trim bench printed a passing ``offset_ff`` for a die whose gain code had clamped at 0.064 mV/fF and for one whose output common mode sat at 1.19 V. Only ``offset_ff`` is judged in the mismatch run.
      - serious

@@ -20,31 +20,34 @@ The charge amplifier's feedback capacitor (Cf = 115.2 fF + 2.36 fF × GAIN at tt
 ## Results
 
 <!-- results: written by python3 -m naicap.report from a sign-off run -->
-From the sign-off run of commit ccd7592 (signoff run signoff/naicap.toml in a clean clone, SIGNOFF OPEN, 2026-12-19), on the schematic netlists.
+From the sign-off run of commit b566b51 (signoff run signoff/naicap.toml by .ci/run in a clean clone with an empty HOME, 2026-12-20, SIGNOFF FAIL: the three start-up rows had no value at slow_cold, where ngspice could not solve the bench; they are now in signoff/pending), with the OTA and the feedback arrays extracted from their layouts (capacitance only) and the other cells on their schematics. signoff calls a row met on the schematic while any cell of its bench is one.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole channel on transistors at mid trim codes, typical corner | at least 1.8, at most 2.2 | 1.9285 | mV/fF | tt | 1.9285 | 1.9285 | met on the schematic |
-| whole channel on transistors at mid trim codes, inside the gain trim range | at least 1.6, at most 2.4 | 1.8209 | mV/fF | slow_cold | 1.8209 | 2.0469 | met on the schematic |
-| sensitivity after trim at 1.2 V and 27 C, codes held over supply and temperature | at least 1.94, at most 2.06 | 1.9812 | mV/fF | tt temp=85 vdd=1.08 | 1.9812 | 2.0081 | met on the schematic |
-| residual offset after trim, sensor imbalance up to 30 fF either way | at most 2 | 0.9116 | fF | slow_cold temp=-20 vdd=1.32 | 7.3636e-05 | 0.9116 | met on the schematic |
-| residual offset after trim in the mismatch run | at most 2 | 1.1045 | fF | tt temp=-20 vdd=1.32 sample 6 | 0.23312 | 1.1045 | met on the schematic |
-| nonlinearity over five static steps after trim, full scale 50 fF | at most 0.5 | 0.36496 | % FS | slow_cold temp=-20 | 0.097738 | 0.36496 | met on the schematic |
-| charge amplifier phase shift at the carrier fundamental | at most 5 | 1.0447 | deg | slow_cold temp=85 | 0.049428 | 1.0447 | met on the schematic |
-| high-pass corner of the subthreshold dc feedback at 85 C | at most 8.7 | 2.6301 | kHz | fast_hot temp=85 | 1.9862 | 2.6301 | met on the schematic |
-| input-referred noise at the carrier, an estimate from .noise | at most 1 | 0.29963 | aF/rtHz | slow_cold temp=85 | 0.20493 | 0.29963 | met on the schematic |
-| input-referred noise at the carrier, stretch | at most 0.5 | 0.29963 | aF/rtHz | slow_cold temp=85 | 0.20493 | 0.29963 | met on the schematic (stretch) |
-| supply current in operation, typical corner | at most 60 | 27.711 | uA | tt | 27.711 | 27.711 | met on the schematic |
-| power in operation, typical corner | at most 75 | 33.253 | uW | tt | 33.253 | 33.253 | met on the schematic |
-| phase margin of the charge amplifier's differential loop | at least 60 | 78.989 | deg | slow_cold temp=-20 | 78.989 | 84.109 | met on the schematic |
-| phase margin of the common-mode feedback loop | at least 45 | 52.458 | deg | fast_hot temp=-20 | 52.458 | 60.246 | met on the schematic |
-| power-up to output within 1 mV of its final value | at most 1000 | 210 | us | slow_cold | 120 | 210 | met on the schematic |
+| whole channel on transistors at mid trim codes, typical corner | at least 1.8, at most 2.2 | 1.9262 | mV/fF | tt | 1.9262 | 1.9262 | met on the schematic |
+| whole channel on transistors at mid trim codes, inside the gain trim range | at least 1.6, at most 2.4 | 1.8262 | mV/fF | slow_cold | 1.8262 | 2.0334 | met on the schematic |
+| sensitivity after trim at 1.2 V and 27 C, codes held over supply and temperature | at least 1.94, at most 2.06 | 1.9678 | mV/fF | slow_cold temp=85 vdd=1.08 | 1.9678 | 2.012 | met on the schematic |
+| residual offset after trim, sensor imbalance up to 30 fF either way | at most 2 | 1.197 | fF | slow_cold temp=85 vdd=1.32 | 0.22199 | 1.197 | met on the schematic |
+| residual offset after trim in the mismatch run | at most 2 | 1.1234 | fF | tt temp=85 vdd=1.08 sample 2 | 0.42445 | 1.1234 | met on the schematic |
+| nonlinearity over five static steps after trim, full scale 50 fF | at most 0.5 | 0.43295 | % FS | fast_hot temp=-20 | 0.14419 | 0.43295 | met on the schematic |
+| charge amplifier phase shift at the carrier fundamental | at most 5 | 3.586 | deg | slow_cold temp=85 | 2.0256 | 3.586 | met on the schematic |
+| high-pass corner of the subthreshold dc feedback at 85 C | at most 8.7 | 1.9824 | kHz | fast_hot temp=85 | 1.6189 | 1.9824 | met on the schematic |
+| input-referred noise at the carrier, an estimate from .noise | at most 1 | 0.27 | aF/rtHz | slow_cold temp=85 | 0.19077 | 0.27 | met on the schematic |
+| input-referred noise at the carrier, stretch | at most 0.5 | 0.27 | aF/rtHz | slow_cold temp=85 | 0.19077 | 0.27 | met on the schematic (stretch) |
+| supply current in operation, typical corner | at most 60 | 38.233 | uA | tt | 38.233 | 38.233 | met on the schematic |
+| power in operation, typical corner | at most 75 | 45.88 | uW | tt | 45.88 | 45.88 | met on the schematic |
+| phase margin of the charge amplifier's differential loop | at least 60 | 83.584 | deg | slow_cold temp=-20 | 83.584 | 86.918 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 45 | 77.87 | deg | slow_cold temp=85 | 77.87 | 96.175 | met on the schematic |
+| power-up to output within 1 mV of its final value | at most 1000 |  | us |  |  |  | not measured |
 | real-number model against the transistors on sensitivity | at most 2 |  | % |  |  |  | not measured |
 | self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured |
 | unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | router violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| return within 1 % of the +25 fF reading after a 100 us shock of +300 fF or -300 fF | at most 300 | 257.45 | us | slow_cold temp=-20 | 107.45 | 257.45 | met on the schematic |
+| reading 0.75 ms after a supply ramp with reset never asserted, against a reset start | at most 0.5 |  | % |  |  |  | not measured |
+| reading 0.75 ms after a start with both summing nodes at 0.49 V and reset never asserted, against a reset start | at most 0.5 |  | % |  |  |  | not measured |
 <!-- end of results -->
 
 Every figure comes from ngspice. The OTA and both feedback arrays are drawn (`layout/`, Magic scripts) and simulated from their extracted layouts, capacitance only; the other leaf cells are xschem schematics, and the levels above them SPICE. The real-number model and the control logic are not written yet. The rows that are still open are listed in `signoff/pending`.
@@ -65,7 +68,7 @@ make test
 
 CI (`.ci/run`) installs what it uses, netlists and draws the cells, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` and its own CPU time.
 
-The sign-off's cost is counted in whole-channel transient, because machines differ in speed. In the clean-clone run of commit d0bca8e it simulated 74.5 ms: 49.6 ms in the 44 trim points (0.91 to 1.34 ms each, printed as `trim.transient_ms`), 9.1 ms in the 6 linearity points, 7.8 ms in the start-up bench, 6.6 ms in the overload bench (1.2 ms a point since, 7.2 ms in all) and 1.4 ms in the channel and supply benches. That run took 3555 s of wall time for `signoff/naicap.toml` on 8 cores and 421 CPU-minutes in all, so a 2-core machine would need about three and a half hours, more than CI's two. Long records are make targets outside CI: `make creep` (4 ms at full scale), `make settle` (the trim's readings against 400 µs ones) and `make mismatch` (the trim over 30 mismatch samples).
+The sign-off's cost is counted in whole-channel transient, because machines differ in speed. In the clean-clone run of commit b566b51 named above it simulated 75.1 ms: 49.6 ms in the 44 trim points (0.91 to 1.34 ms each, printed as `trim.transient_ms`), 9.1 ms in the 6 linearity points, 7.8 ms in the start-up bench, 7.2 ms in the overload bench and 1.4 ms in the channel and supply benches. That is over the 70 ms aimed at. The run took 3446 s of wall time for `signoff/naicap.toml` on 8 cores and 413 CPU-minutes in all, so a 2-core machine would need about three and a half hours, more than CI's two. Long records are make targets outside CI: `make creep` (4 ms at full scale), `make settle` (the trim's readings against 400 µs ones) and `make mismatch` (the trim over 30 mismatch samples).
 
 ## Requirements
 

@@ -116,6 +116,6 @@ Each entry is a failure met while designing the channel, with its cause and the 
 
 **A bench edited during a sign-off run.** Six mismatch points of a sign-off run failed with "unknown subckt" because the session code was being edited while the run imported it. Sign-off runs now use a clone of their own.
 
-**Start-up run stopping at slow_cold.** In the clean-clone run of commit d0bca8e the start-up bench stopped at slow_cold, 10 µs into the supply ramp, with "timestep too small" in the low-pass isolation diode, so the start-up rows had no value there. The start-up bench now runs at reltol 1e-4, as the overload bench does.
+**Start-up run stopping at slow_cold.** In the clean-clone run of commit d0bca8e the start-up bench stopped at slow_cold, 10 µs into the supply ramp, with "timestep too small" in the low-pass isolation diode, so the start-up rows had no value there. The start-up bench now runs at reltol 1e-4, as the overload bench does, but in the run of commit b566b51 the transient's operating point then failed at slow_cold. Not fixed yet; the start-up rows stand open at slow_cold.
 
 **Overload reading taken before the channel had settled.** At slow_cold −20 °C the output was still falling by about 1 mV from power-up when the overload bench took its reading at 160 to 200 µs, so the output came back to its settled level 1.4 % below that reading and the bench reported no recovery. The shocks now start at 300 µs, after the reading at 260 to 300 µs.
