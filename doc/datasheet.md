@@ -70,7 +70,7 @@ Noise is an estimate from `.noise` on the charge amplifier held in one chopper p
 
 ### Power-up
 
-RST must be high while the supply ramps and for a few carrier periods after it. With RST released 50 µs after the start of a 20 µs ramp, the output settles within 1 mV in the time that the start-up bench reports (`settle_us`). The dc feedback conducts more the further its ends are apart, in either direction, so a channel that starts without RST, or from summing nodes held at 0.49 V, also pulls itself back to its working point. The start-up bench holds both starts to within 0.5 % of a start from the operating point at 0.75 ms (`norst_error_pct`, `displaced_error_pct`). RST at power-up is still required, because that recovery takes longer than the reset.
+RST must be high while the supply ramps and for a few carrier periods after it. With RST released 50 µs after the start of a 20 µs ramp, the output settles within 1 mV in the time that the start-up bench reports (`settle_us`). The dc feedback conducts more the further its ends are apart, in either direction, so a channel that starts without RST, or from summing nodes held at 0.49 V, also pulls itself back to its working point. In the sign-off run named above both starts came within 0.5 % of a start from the operating point at 0.75 ms at tt and fast_hot (`norst_error_pct`, `displaced_error_pct`, 0.04 to 0.37 %). At slow_cold ngspice could not solve the start-up bench, and an earlier run read 0.81 % there for the start without RST, so these rows are open. RST at power-up is required, because that recovery takes longer than the reset.
 
 ### Trim
 
