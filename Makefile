@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 PYTHON ?= python3
 
-.PHONY: all python netlist layout test signoff typical mismatch settle report plots creep clean
+.PHONY: all python netlist layout test signoff typical mismatch settle report plots creep gaincode crossed clean
 
 all: netlist
 
@@ -76,6 +76,19 @@ creep: netlist layout
 # coldest supply. Its result is recorded in the design review.
 settle: python netlist layout
 	signoff sim benches/long.toml settle --corner slow_cold
+
+# Sensitivity over the gain code at the trim conditions, and the trim
+# model's units fitted to it, at the three corners. Its result is recorded
+# in the design review.
+gaincode: python netlist layout
+	signoff sim benches/long.toml gaincode --corner tt,slow_cold,fast_hot
+
+# Each block's shortest bench, the loop's and the whole channel's at the
+# crossed corners of benches/crossed.toml. Its result is recorded in the
+# design review.
+CROSSED = slow_hot,slow_cold_high,fast_cold,fast_hot_low,slow_cold_bcs,fast_hot_wcs,sf_cold,fs_hot
+crossed: netlist layout
+	signoff sim benches/crossed.toml ota dcfb cfarray inject bias demod lpf amp_ac stability channel --corner $(CROSSED)
 
 clean:
 	rm -rf build

@@ -5,6 +5,9 @@ naicap start-up with and without reset, and from a displaced dc state
 .option method=gear reltol=1e-4
 * At slow_cold and reltol 1e-3 ngspice stopped during the supply ramp with
 * "timestep too small" in the low-pass isolation diode; 1e-4 runs through.
+* The full supply comes from the point's parameter: an op at t = 0, where
+* the ramp holds VDD at 0 V, does not solve at slow_cold.
+.csparam vsup = {vdd}
 
 * supply ramps from 0 V in 20 us; reset held until 50 us
 vdd vdd 0 pwl(0 0 20u {vdd})
@@ -22,20 +25,16 @@ vhold hold 0 pwl(0 0 10n 0 20n 0)
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let vs = v(vref)
-set vsup = "$&vs"
-
 * the channel started from its operating point at full supply; this run
 * goes first because its operating point solved after the ramp run has
 * stopped on a timestep error in the low-pass isolation diode
-alter @vdd[pwl] = [ 0 $vsup 1 $vsup ]
-tran 200n 500u
+alter @vdd[pwl] = [ 0 $&vsup 1 $&vsup ]
+tran 200n 400u
 wrdata normal.txt v(outp) v(outn)
 
 * start from the ramp with reset
-alter @vdd[pwl] = [ 0 0 20u $vsup ]
-tran 200n 600u
+alter @vdd[pwl] = [ 0 0 20u $&vsup ]
+tran 200n 500u
 wrdata ramp.txt v(outp) v(outn)
 
 * start from the ramp with reset never asserted
@@ -44,7 +43,7 @@ tran 200n 750u
 wrdata norst.txt v(outp) v(outn)
 
 * start at full supply from the clamped state, reset never asserted
-alter @vdd[pwl] = [ 0 $vsup 1 $vsup ]
+alter @vdd[pwl] = [ 0 $&vsup 1 $&vsup ]
 alter @vhold[pwl] = [ 0 1 10n 1 20n 0 ]
 tran 200n 750u
 wrdata displaced.txt v(outp) v(outn) v(inp) v(inn)

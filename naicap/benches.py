@@ -5,6 +5,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from naicap import measure, spice, trim
 
 TRIM_VDD = 1.2
@@ -30,6 +32,14 @@ STAIRCASE_SENSOR = (0.0, [25.0, 12.5, 12.5])
 # the part of each step not yet settled is the same at every level and the
 # line fit takes it up as an offset; its first level comes from zero, twice
 # as far, so it gets longer, and every level is held to 0.1 %.
+# The mid-code step goes from one die to the other (+30 to -30 fF), the
+# later steps from +30 to +50 fF with the offset cancelled. The channel's
+# even-order nonlinearity makes the second chord's sensitivity higher: by
+# 0.26 to 0.74 %, 0.50 % on average, in the trim runs of commit 91ee54b at
+# tt (nine dies), slow_cold and fast_hot. The first code is aimed with the
+# mean; every code is still chosen from measured sensitivities.
+TWO_DIE_RATIO = 1.005
+
 FROM_ZERO = dict(settle_first=130e-6, settle_step=130e-6, settle_reset=130e-6)
 NEAR_ZERO = dict(settle_first=80e-6, settle_step=130e-6, settle_reset=80e-6)
 STAIRCASE = dict(settle_first=250e-6, settle_step=130e-6, settle_reset=130e-6, settled=1e-3)
@@ -70,7 +80,7 @@ def trim_two_dies(folder, trim_header, netlist):
     """Trim the die with +30 fF; the mid-code step to -30 fF reads the other die."""
     with spice.Session(folder, trim_header, netlist, spice.Sensor(*TRIM_SENSOR), "trim") as session:
         result = trim.trim(spice.Channel(session, **FROM_ZERO), IMBALANCE_FF,
-                           mid_step_ff=-2 * IMBALANCE_FF)
+                           mid_step_ff=-2 * IMBALANCE_FF, mid_ratio=TWO_DIE_RATIO)
     units = trim.offset_units(result.mid_offsets_ff[1], result.lsb_ff)
     negative, clamped = trim.codes_from_signed(result.codes.gain, units)
     return result, negative, clamped, session
@@ -137,6 +147,35 @@ def run_linearity():
     report("transient_ms", elapsed * 1e3)
 
 
+GAIN_CODES = [3, 7, 11, 15, 19, 23, 27]
+
+
+def run_gaincode():
+    """Sensitivity over the gain code at the trim conditions, for the trim model.
+
+    The sensitivity goes as 1/(F + code) when each switched unit adds what
+    a fixed one does, so 1/S is a straight line in the code, and its
+    intercept over its slope is F in units: the trim model's constant.
+    """
+    folder, trim_header, _, netlist = sessions()
+    progress("sensitivity at gain codes " + " ".join(str(code) for code in GAIN_CODES))
+    requests = []
+    for code in GAIN_CODES:
+        codes = trim.Codes(gain=code)
+        requests += [(codes, 0.0), (codes, trim.STEP_FF)]
+    with spice.Session(folder, trim_header, netlist, spice.Sensor(*ZERO_SENSOR), "gaincode") as session:
+        outputs = spice.Channel(session, **FROM_ZERO).measure(requests)
+    sensitivities = [(stepped - zero) / trim.STEP_FF * 1e3
+                     for zero, stepped in zip(outputs[0::2], outputs[1::2])]
+    for code, value in zip(GAIN_CODES, sensitivities):
+        report(f"sensitivity_code_{code}", value)
+    slope, intercept = np.polyfit(GAIN_CODES, 1 / np.array(sensitivities), 1)
+    report("model_units", intercept / slope)
+    fitted = 1 / (intercept + slope * np.array(GAIN_CODES))
+    report("model_error_pct", float(np.max(np.abs(fitted / sensitivities - 1))) * 100)
+    report("transient_ms", session.elapsed * 1e3)
+
+
 def replay(folder, header, netlist, segments, durations, name):
     """Readings of recorded segments' codes and levels with other settling."""
     with spice.Session(folder, header, netlist, spice.Sensor(*TRIM_SENSOR), name) as session:
@@ -188,11 +227,12 @@ def _readings(session):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="naicap command benches")
-    parser.add_argument("bench", choices=["trim", "linearity", "settle"])
+    parser.add_argument("bench", choices=["trim", "linearity", "settle", "gaincode"])
     args = parser.parse_args(argv)
     started = time.time()
     try:
-        {"trim": run_trim, "linearity": run_linearity, "settle": run_settle}[args.bench]()
+        {"trim": run_trim, "linearity": run_linearity, "settle": run_settle,
+         "gaincode": run_gaincode}[args.bench]()
     except (spice.SpiceError, trim.TrimError, measure.MeasureError) as error:
         progress(f"failed: {error}")
         return 1

@@ -149,13 +149,16 @@ def probe_units(offset_ff):
     return units
 
 
-def trim(channel, imbalance_ff=0.0, step_ff=STEP_FF, mid_step_ff=None):
+def trim(channel, imbalance_ff=0.0, step_ff=STEP_FF, mid_step_ff=None, mid_ratio=1.0):
     """Choose gain and offset codes from runs at zero and at a known step.
 
     channel.measure(requests) takes a list of (Codes, imbalance in fF) and
     returns the differential outputs in volts, at the trim conditions.
     The first two runs are at mid code, at zero and at mid_step_ff; the
-    others at step_ff.
+    others at step_ff. Where the mid-code step is another one, mid_ratio
+    is the expected ratio of the sensitivity over step_ff to that over
+    mid_step_ff: it only aims the first code to measure, and every code
+    is then chosen from measured sensitivities.
     """
     mid_step_ff = step_ff if mid_step_ff is None else mid_step_ff
     mid = Codes(gain=MID_GAIN)
@@ -164,7 +167,7 @@ def trim(channel, imbalance_ff=0.0, step_ff=STEP_FF, mid_step_ff=None):
     zero, stepped = _measure(channel, [(mid, imbalance_ff), (mid, imbalance_ff + mid_step_ff)])
     mid_sensitivity = _sensitivity(zero, stepped, mid_step_ff, MID_GAIN)
     mid_offset = zero * 1e3 / mid_sensitivity
-    predicted = predict_gain(mid_sensitivity, MID_GAIN)
+    predicted = predict_gain(mid_sensitivity * mid_ratio, MID_GAIN)
     gain_clamped = not 0 <= predicted <= GAIN_MAX
     codes, _ = codes_from_signed(clamp_gain(round_half_up(predicted)), probe_units(mid_offset))
 

@@ -67,6 +67,16 @@ def test_bending_gain_pick_matches_full_search(scale, bend):
     assert result.codes.gain == full_search(channel)
 
 
+@pytest.mark.parametrize("mid_ratio", [0.99, 1.01])
+@pytest.mark.parametrize("scale", [0.936, 1.0, 1.114])
+def test_mid_ratio_only_aims_the_first_code(scale, mid_ratio):
+    channel = SyntheticChannel(scale=scale)
+    result = trim.trim(channel, imbalance_ff=30.0, mid_step_ff=-60.0, mid_ratio=mid_ratio)
+    assert result.codes.gain == full_search(channel)
+    assert result.sensitivity_mv_per_ff == pytest.approx(channel.sensitivity(result.codes.gain))
+    assert channel.runs <= 6
+
+
 def test_sensitivity_is_measured_from_the_step():
     channel = SyntheticChannel(scale=1.0)
     result = trim.trim(channel)
