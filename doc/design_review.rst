@@ -137,12 +137,12 @@ The channel of commit 083695c was run as a designer would run it at a review: un
      - The sensor steps from +25 fF to ±300 fF for 100 µs and back. The summing nodes' common mode falls from 0.743 V to 0.633 V and climbs back at about 15 mV/ms, because the dc feedback's gate followed OUT alone and the feedback conducted unevenly in its two directions. The output stays 1.0 to 1.6 % high for more than 0.6 ms, and a full-scale reading creeps by +0.64 % over 4 ms.
      - serious
      - The pseudo-resistor's gates follow the soft minimum of IN and OUT. A buffer of NMOS series pairs in weak inversion, on IN and OUT in both orders, sets the replica's node, so the chain current goes as e^((OUT−Y)/UT) − e^((IN−Y)/UT), odd in IN − OUT. Each cell draws 46 to 51 nA more from IB.
-     - overload bench (``overload_recovery``, at most 300 µs, every corner at −20 and 85 °C, and ``cm_excursion_mv``): 107 to 257 µs in the clean-clone run of commit b566b51, after the shocks were moved 100 µs later so that the reading before them has settled at slow_cold −20 °C; 4 to 41 mV in the run of commit d0bca8e. ``make creep``: −0.054 % over 4 ms at tt, input common mode +3.4 mV (schematic, before the arrays were drawn).
+     - overload bench (``overload_recovery``, at most 300 µs, every corner at −20 and 85 °C, and ``cm_excursion_mv``): 107 to 257 µs and 4 to 42 mV in the clean-clone run of commit 3991419, after the shocks were moved 100 µs later so that the reading before them has settled at slow_cold −20 °C. ``make creep``: −0.054 % over 4 ms at tt, input common mode +3.4 mV (schematic, before the arrays were drawn).
    * - D2
      - Started without RST, the channel read 2 % high after a supply ramp, and 3.7 % high from a displaced dc state (summing nodes near 0.49 V at fast_hot −20 °C), for milliseconds.
      - serious
      - The same dc feedback. It conducts more the further IN and OUT are apart, in either direction, so it pulls the summing nodes back. RST at power-up stays required and comes with naicap_ctrl.
-     - startup bench at every corner: ``norst_error_pct`` and ``displaced_error_pct`` (at most 0.5 % at 0.75 ms), against the start from the operating point. In the first full run with the drawn core both starts met it at tt and fast_hot (0.07 to 0.21 %), and the displaced start at slow_cold (0.33 %), but the start without RST read 0.81 % high at slow_cold, so that row stays open (see E1). In the clean-clone runs of commits d0bca8e and b566b51 ngspice could not solve the start-up bench at slow_cold, at reltol 1e-3 or 1e-4, so the start-up rows stand open there.
+     - startup bench at every corner: ``norst_error_pct`` and ``displaced_error_pct`` (at most 0.5 % at 0.75 ms), against the start from the operating point. In the first full run with the drawn core the start without RST read 0.81 % high at slow_cold. In the clean-clone runs of commits d0bca8e and b566b51 the bench itself failed at slow_cold, because it took the full supply from an operating point solved at 0 V (Design failures, Channel with the drawn core). With that fixed, the clean-clone run of commit 3991419 read 0.04 to 0.10 % without RST and 0.06 to 0.45 % from the displaced state, the largest at slow_cold.
    * - D3
      - The trim bench printed a passing ``offset_ff`` for a die whose gain code had clamped at 0.064 mV/fF and for one whose output common mode sat at 1.19 V. Only ``offset_ff`` is judged in the mismatch run.
      - serious
@@ -186,8 +186,8 @@ The changes made in this work (the dc feedback referred to the soft minimum of i
    * - E1
      - Only the pseudo-resistors set the summing nodes' common mode, and they charge the whole 3.3 pF of each node, so its time constant is 1.3 to 1.9 ms. A start without RST or from a displaced state comes within 0.5 % only after 0.73 to 1.24 ms by hand.
      - serious
-     - None yet. The run agrees at slow_cold, where the start without RST reads 0.81 % high at 0.75 ms; the other starts met 0.5 %. The review's fix, a chopper window centred in each half period, changes the phase timing that naicap_ctrl and the datasheet set, so it is left to the logic's work. RST at power-up stays required.
-     - ``startup_norst``, open in ``signoff/pending``.
+     - None. The clean-clone run of commit 3991419 met both rows at every corner, but the displaced start at slow_cold read 0.45 % at 0.75 ms and was still moving, which agrees with the review's time constant. The review's fix, a chopper window centred in each half period, changes the phase timing that naicap_ctrl and the datasheet set, so it is left to the logic's work. RST at power-up stays required.
+     - ``startup_norst`` and ``startup_displaced`` at every corner.
    * - E2
      - A bench sensor capacitor that was out since the operating point kept its charge from there, so switching it in put a dc step on the summing node, whose high-pass tail the reading could still carry.
      - serious
@@ -211,5 +211,29 @@ The changes made in this work (the dc feedback referred to the soft minimum of i
    * - E6
      - The plan's CPU figure of 65 ms of whole-channel transient assumed the least settling times everywhere, and the review counted about 90 ms with second gain codes.
      - minor
-     - None yet. The clean-clone run of commit d0bca8e simulated 74.5 ms, over the 70 ms aimed at: its trim points took 0.91 to 1.34 ms, the longer ones mismatch samples at tt whose gain lies near half-way between two codes. It used 421 CPU-minutes, which a 2-core machine cannot finish in CI's 120 minutes.
+     - The first code of the trim is aimed with the ratio of the two steps' sensitivities, 1.005, because the channel's even-order nonlinearity made the step from +30 to +50 fF read 0.26 to 0.74 % higher than the step between the dies (Design failures, Channel with the drawn core). The start-up and overload runs were cut to what their readings need. The clean-clone run of commit 3991419 simulated 67.5 ms, every trim point read one gain code in 0.91 to 1.15 ms, and the run used 205 CPU-minutes. ``make gaincode`` showed the trim model itself within 0.13 % over codes 3 to 27, with 49.7 to 50.0 units fixed at the three corners.
      - ``trim.transient_ms``, ``linearity.transient_ms``.
+
+Crossed corners
+---------------
+
+The locked corners pair slow transistors with cold, low supply and the slow passives, and fast transistors with hot, high supply and the fast passives. ``make crossed`` runs each block's shortest bench once, outside CI, at eight crossings within the specification's ranges, which ``benches/crossed.toml`` defines. Slow transistors run hot at 1.08 V and cold at 1.32 V, fast ones cold at 1.32 V and hot at 1.08 V, slow transistors with fast passives and fast ones with slow passives, and the sf and fs corners cold and hot. The figures below come from that run, with the cells and benches of commit 3991419 and the OTA and feedback arrays extracted. No block stopped working and no row that these benches print was missed, so no case was added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Bench
+     - Result at the eight crossings
+   * - ota
+     - The phase margin is 79.3 to 81.9° differential and 54.6 to 58.1° common mode, with the OTA alone. Open-loop gain is 63.9 to 83.6 dB, the lowest at 85 °C as at the locked corners. Supply current is 19.6 to 20.4 µA.
+   * - dcfb
+     - The high-pass corner is 1.4 to 2.2 kHz. The cell's own nonlinearity is 0.15 to 0.37 %, the largest with fast NMOS and cold, as in case E3.
+   * - cfarray, inject
+     - Cf at code 0 is 105.6 to 125.1 fF, with steps of 2.16 to 2.55 fF and the two sides within 0.3 fF. The offset unit is 2.09 to 2.51 fF, and the idle side takes less than 0.003 fF.
+   * - bias, demod, lpf
+     - The OTA bias is 1.51 to 1.55 µA and the chopper loss −0.04 to 0.23 %. The low-pass has f0 of 6.7 to 16.9 kHz, Q of 0.70 to 0.71 and an output level of 0.34 to 0.47 V.
+   * - amp_ac, stability
+     - At −20 and 85 °C the phase at the carrier is 1.9 to 3.8° against the 5° limit, the largest with slow transistors, fast passives and 85 °C. The high-pass corner is at most 2.8 kHz against 8.7 kHz. The loop margins are at least 83.1° differential and 77.7° common mode, and every operating point lies within 8.4 mV of VCM.
+   * - channel
+     - The channel reads 1.81 to 2.03 mV/fF at mid codes, inside the gain trim's range, and passes every state check. The lowest reading is with slow transistors hot and slow passives, 0.6 % above the 1.8 mV/fF that the typical-corner row asks at tt alone.

@@ -20,7 +20,7 @@ The charge amplifier's feedback capacitor (Cf = 115.2 fF + 2.36 fF × GAIN at tt
 ## Results
 
 <!-- results: written by python3 -m naicap.report from a sign-off run -->
-From the sign-off run of commit b566b51 (signoff run signoff/naicap.toml by .ci/run in a clean clone with an empty HOME, 2026-12-20, SIGNOFF FAIL: the three start-up rows had no value at slow_cold, where ngspice could not solve the bench; they are now in signoff/pending), with the OTA and the feedback arrays extracted from their layouts (capacitance only) and the other cells on their schematics. signoff calls a row met on the schematic while any cell of its bench is one.
+From the sign-off run of commit 3991419 (signoff run signoff/naicap.toml by .ci/run in a clean clone with an empty HOME, 2026-12-20, SIGNOFF OPEN: only the model, logic and flow rows in signoff/pending are open), with the OTA and the feedback arrays extracted from their layouts (capacitance only) and the other cells on their schematics. signoff calls a row met on the schematic while any cell of its bench is one.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ From the sign-off run of commit b566b51 (signoff run signoff/naicap.toml by .ci/
 | power in operation, typical corner | at most 75 | 45.88 | uW | tt | 45.88 | 45.88 | met on the schematic |
 | phase margin of the charge amplifier's differential loop | at least 60 | 83.584 | deg | slow_cold temp=-20 | 83.584 | 86.918 | met on the schematic |
 | phase margin of the common-mode feedback loop | at least 45 | 77.87 | deg | slow_cold temp=85 | 77.87 | 96.175 | met on the schematic |
-| power-up to output within 1 mV of its final value | at most 1000 |  | us |  |  |  | not measured |
+| power-up to output within 1 mV of its final value | at most 1000 | 210 | us | slow_cold | 120 | 210 | met on the schematic |
 | real-number model against the transistors on sensitivity | at most 2 |  | % |  |  |  | not measured |
 | self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured |
 | unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
@@ -46,8 +46,8 @@ From the sign-off run of commit b566b51 (signoff run signoff/naicap.toml by .ci/
 | worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | router violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | return within 1 % of the +25 fF reading after a 100 us shock of +300 fF or -300 fF | at most 300 | 257.45 | us | slow_cold temp=-20 | 107.45 | 257.45 | met on the schematic |
-| reading 0.75 ms after a supply ramp with reset never asserted, against a reset start | at most 0.5 |  | % |  |  |  | not measured |
-| reading 0.75 ms after a start with both summing nodes at 0.49 V and reset never asserted, against a reset start | at most 0.5 |  | % |  |  |  | not measured |
+| reading 0.75 ms after a supply ramp with reset never asserted, against a reset start | at most 0.5 | 0.099185 | % | slow_cold | 0.039644 | 0.099185 | met on the schematic |
+| reading 0.75 ms after a start with both summing nodes at 0.49 V and reset never asserted, against a reset start | at most 0.5 | 0.4485 | % | slow_cold | 0.056655 | 0.4485 | met on the schematic |
 <!-- end of results -->
 
 Every figure comes from ngspice. The OTA and both feedback arrays are drawn (`layout/`, Magic scripts) and simulated from their extracted layouts, capacitance only; the other leaf cells are xschem schematics, and the levels above them SPICE. The real-number model and the control logic are not written yet. The rows that are still open are listed in `signoff/pending`.
@@ -68,7 +68,7 @@ make test
 
 CI (`.ci/run`) installs what it uses, netlists and draws the cells, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` and its own CPU time.
 
-The sign-off's cost is counted in whole-channel transient, because machines differ in speed. In the clean-clone run of commit b566b51 named above it simulated 75.1 ms: 49.6 ms in the 44 trim points (0.91 to 1.34 ms each, printed as `trim.transient_ms`), 9.1 ms in the 6 linearity points, 7.8 ms in the start-up bench, 7.2 ms in the overload bench and 1.4 ms in the channel and supply benches. That is over the 70 ms aimed at. The run took 3446 s of wall time for `signoff/naicap.toml` on 8 cores and 413 CPU-minutes in all, so a 2-core machine would need about three and a half hours, more than CI's two. Long records are make targets outside CI: `make creep` (4 ms at full scale), `make settle` (the trim's readings against 400 µs ones) and `make mismatch` (the trim over 30 mismatch samples).
+The sign-off's cost is counted in whole-channel transient, because machines differ in speed. In the clean-clone run of commit 3991419 named above it simulated 67.5 ms: 43.2 ms in the 44 trim points (0.91 to 1.15 ms each, printed as `trim.transient_ms`), 9.1 ms in the 6 linearity points, 7.2 ms in the start-up bench, 6.6 ms in the overload bench and 1.4 ms in the channel and supply benches. The run took 1983 s of wall time for `signoff/naicap.toml` on 8 cores and 205 CPU-minutes in all, so a 2-core machine needs close to CI's two hours. Long records are make targets outside CI: `make creep` (4 ms at full scale), `make settle` (the trim's readings against 400 µs ones), `make mismatch` (the trim over 30 mismatch samples), `make gaincode` (the sensitivity over the gain code) and `make crossed` (the blocks and the channel at crossed corners).
 
 ## Requirements
 

@@ -34,7 +34,7 @@ The phases must fall before the carrier edge. Switches that open during the edge
 ## Performance
 
 <!-- results: written by python3 -m naicap.report from a sign-off run -->
-From the sign-off run of commit b566b51 (signoff run signoff/naicap.toml by .ci/run in a clean clone with an empty HOME, 2026-12-20, SIGNOFF FAIL: the three start-up rows had no value at slow_cold, where ngspice could not solve the bench; they are now in signoff/pending), with the OTA and the feedback arrays extracted from their layouts (capacitance only) and the other cells on their schematics. signoff calls a row met on the schematic while any cell of its bench is one.
+From the sign-off run of commit 3991419 (signoff run signoff/naicap.toml by .ci/run in a clean clone with an empty HOME, 2026-12-20, SIGNOFF OPEN: only the model, logic and flow rows in signoff/pending are open), with the OTA and the feedback arrays extracted from their layouts (capacitance only) and the other cells on their schematics. signoff calls a row met on the schematic while any cell of its bench is one.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ From the sign-off run of commit b566b51 (signoff run signoff/naicap.toml by .ci/
 | power in operation, typical corner | at most 75 | 45.88 | uW | tt | 45.88 | 45.88 | met on the schematic |
 | phase margin of the charge amplifier's differential loop | at least 60 | 83.584 | deg | slow_cold temp=-20 | 83.584 | 86.918 | met on the schematic |
 | phase margin of the common-mode feedback loop | at least 45 | 77.87 | deg | slow_cold temp=85 | 77.87 | 96.175 | met on the schematic |
-| power-up to output within 1 mV of its final value | at most 1000 |  | us |  |  |  | not measured |
+| power-up to output within 1 mV of its final value | at most 1000 | 210 | us | slow_cold | 120 | 210 | met on the schematic |
 | real-number model against the transistors on sensitivity | at most 2 |  | % |  |  |  | not measured |
 | self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured |
 | unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
@@ -60,8 +60,8 @@ From the sign-off run of commit b566b51 (signoff run signoff/naicap.toml by .ci/
 | worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | router violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | return within 1 % of the +25 fF reading after a 100 us shock of +300 fF or -300 fF | at most 300 | 257.45 | us | slow_cold temp=-20 | 107.45 | 257.45 | met on the schematic |
-| reading 0.75 ms after a supply ramp with reset never asserted, against a reset start | at most 0.5 |  | % |  |  |  | not measured |
-| reading 0.75 ms after a start with both summing nodes at 0.49 V and reset never asserted, against a reset start | at most 0.5 |  | % |  |  |  | not measured |
+| reading 0.75 ms after a supply ramp with reset never asserted, against a reset start | at most 0.5 | 0.099185 | % | slow_cold | 0.039644 | 0.099185 | met on the schematic |
+| reading 0.75 ms after a start with both summing nodes at 0.49 V and reset never asserted, against a reset start | at most 0.5 | 0.4485 | % | slow_cold | 0.056655 | 0.4485 | met on the schematic |
 <!-- end of results -->
 
 Noise is an estimate from `.noise` on the charge amplifier held in one chopper phase, because ngspice has no periodic noise analysis and its devices are silent in transient. It is the differential output noise density at 100 kHz divided by the amplifier's own sensitivity in the same bench (0.3 V ac carrier, 10 fF).
@@ -70,20 +70,20 @@ Noise is an estimate from `.noise` on the charge amplifier held in one chopper p
 
 ### Power-up
 
-RST must be high while the supply ramps and for a few carrier periods after it. With RST released 50 µs after the start of a 20 µs ramp, the output settles within 1 mV in the time that the start-up bench reports (`settle_us`). The dc feedback conducts more the further its ends are apart, in either direction, so a channel that starts without RST, or from summing nodes held at 0.49 V, also pulls itself back to its working point. In the sign-off run named above both starts came within 0.5 % of a start from the operating point at 0.75 ms at tt and fast_hot (`norst_error_pct`, `displaced_error_pct`, 0.04 to 0.37 %). At slow_cold ngspice could not solve the start-up bench, and an earlier run read 0.81 % there for the start without RST, so these rows are open. RST at power-up is required, because that recovery takes longer than the reset.
+RST must be high while the supply ramps and for a few carrier periods after it. With RST released 50 µs after the start of a 20 µs ramp, the output settles within 1 mV in the time that the start-up bench reports (`settle_us`), 120 to 210 µs in the sign-off run named above. The dc feedback conducts more the further its ends are apart, in either direction, so a channel that starts without RST, or from summing nodes held at 0.49 V, also pulls itself back to its working point. In that run, 0.75 ms after the start, the start without RST read within 0.04 to 0.10 % of a start from the operating point (`norst_error_pct`) and the displaced start within 0.06 to 0.45 % (`displaced_error_pct`), the largest at slow_cold. The displaced start is still moving there, 710 µs after the start, so RST at power-up is required.
 
 ### Trim
 
 The trim runs at 1.2 V and 27 °C with the die's own sensor, and the codes are then held over supply and temperature. Each reading is the differential output averaged over one carrier period, taken once the output has settled: at least 130 µs after a change, then as soon as two successive carrier periods agree within 0.3 % of the change (or 0.1 mV). Every change of the codes asserts RST for 4 carrier periods, as the control logic will.
 
-1. At GAIN = 15 the output is read with the sensor at rest and after a known step of the sensor. The step gives the sensitivity, and GAIN is predicted from it, because the sensitivity goes as 1/Cf with Cf = (49 + GAIN) units.
+1. At GAIN = 15 the output is read with the sensor at rest and after a known step of the sensor. The step gives the sensitivity, and GAIN is predicted from it, because the sensitivity goes as 1/Cf with Cf = (49 + GAIN) units. `make gaincode` measured the sensitivity at seven codes from 3 to 27 at each corner, and 1/S lay on a straight line in the code within 0.13 %, with 49.7 to 50.0 units fixed.
 2. The predicted GAIN is read at rest and after a 20 fF step, with a first offset code chosen for the nominal 2.3 fF unit and at least 4 units from zero. The step gives the sensitivity at that code, and the change of the input-referred offset between the two codes gives the offset LSB in fF, so the MIM value is never assumed.
 3. If that sensitivity predicts another code, the other code is read too, and so is the neighbour when the prediction lies within 0.02 code of half-way. The code nearest 2 mV/fF is kept.
 4. OSIGN and OFS cancel the offset left at the chosen gain in measured LSBs. A code beyond 15 (offset) or outside 0 to 31 (gain) is clamped, and the trim bench prints `gain_clamped` and `offset_clamped` as figures.
 
-The trim bench trims two dies in one run, with +30 fF and −30 fF of sensor imbalance. The mid-code step of step 1 goes from +30 fF to −30 fF, so it also reads the second die at rest, and that die's offset code comes from this reading and the LSB of step 2. Both dies' codes are then read at the point's supply and temperature. In the sign-off run named above a trim point simulated 0.91 to 1.34 ms of the channel (`transient_ms`); the points above 1.2 ms are the mismatch samples at tt whose gain lies near half-way between two codes, where a second code is read.
+The trim bench trims two dies in one run, with +30 fF and −30 fF of sensor imbalance. The mid-code step of step 1 goes from +30 fF to −30 fF, so it also reads the second die at rest, and that die's offset code comes from this reading and the LSB of step 2. The later steps go from +30 to +50 fF with the offset cancelled, where the channel's even-order nonlinearity makes the sensitivity about 0.5 % higher than over the step between the dies, so the prediction of step 1 is scaled by 1.005. This only aims the first code to read. Both dies' codes are then read at the point's supply and temperature. In the sign-off run named above a trim point simulated 0.91 to 1.15 ms of the channel (`transient_ms`), and every one of the 44 points read a single gain code.
 
-A run of 400 µs a reading (`make settle`, slow_cold at 1.08 V and −20 °C, before the arrays were drawn) put the trim bench's readings within 0.08 % of their steps, its held sensitivity within 0.18 % and its offsets within 0.04 fF.
+Readings of 400 µs each (`make settle`) put the trim bench's readings within 0.08 % of their steps, its held sensitivity within 0.18 % and its offsets within 0.04 fF at slow_cold, 1.08 V and −20 °C, before the arrays were drawn. With the drawn core at tt (`signoff sim benches/long.toml settle --corner tt`, trim of commit 91ee54b) they were within 0.15 % of their steps, the held sensitivity within 0.15 % and the offsets within 0.02 fF.
 
 The trim over 30 mismatch samples (`make mismatch`) has not been run yet. The sign-off's own mismatch run has 8 samples, in the table above.
 
@@ -132,4 +132,4 @@ The plots are written by `make plots` (`naicap/plots.py`) from the waveforms of 
 
 ## Open items
 
-The rows, cells and faults in `signoff/pending` are not done yet: the real-number model, the control logic naicap_ctrl with its flow, their planted faults, and the macro's area, which needs every block drawn. The OTA's open-loop gain is 65 dB at slow_cold and 85 °C in its block bench (`benches/ota.sp`), below the plan's 72 dB, because the two top PMOS devices have only 0.27 V there. The held sensitivity at that point is in the table above. The dc feedback cell's own nonlinearity is 0.17 to 0.38 % in its block bench, above the plan's 0.2 % for it; the channel's nonlinearity row is in the table above.
+The rows, cells and faults in `signoff/pending` are not done yet. They are the real-number model, the control logic naicap_ctrl with its flow, their planted faults, and the macro's area, which needs every block drawn. The OTA's open-loop gain is 65 dB at slow_cold and 85 °C in its block bench (`benches/ota.sp`), below the plan's 72 dB, because the two top PMOS devices have only 0.27 V there. The held sensitivity at that point is in the table above. The dc feedback cell's own nonlinearity is 0.17 to 0.38 % in its block bench, above the plan's 0.2 % for it; the channel's nonlinearity row is in the table above.

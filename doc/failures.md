@@ -116,6 +116,8 @@ Each entry is a failure met while designing the channel, with its cause and the 
 
 **A bench edited during a sign-off run.** Six mismatch points of a sign-off run failed with "unknown subckt" because the session code was being edited while the run imported it. Sign-off runs now use a clone of their own.
 
-**Start-up run stopping at slow_cold.** In the clean-clone run of commit d0bca8e the start-up bench stopped at slow_cold, 10 µs into the supply ramp, with "timestep too small" in the low-pass isolation diode, so the start-up rows had no value there. The start-up bench now runs at reltol 1e-4, as the overload bench does, but in the run of commit b566b51 the transient's operating point then failed at slow_cold. Not fixed yet; the start-up rows stand open at slow_cold.
+**Start-up run stopping at slow_cold.** In the clean-clone run of commit d0bca8e the start-up bench stopped at slow_cold, 10 µs into the supply ramp, with "timestep too small" in the low-pass isolation diode, so the start-up rows had no value there. The start-up bench now runs at reltol 1e-4, as the overload bench does, but in the run of commit b566b51 the transient's operating point then failed at slow_cold. The cause was the bench, not the circuit: it took the full supply for its later runs from an `op` at t = 0, where the ramp holds VDD at 0 V. At slow_cold that `op` did not solve, the supply value was left undefined, and the runs after it were fed a broken supply. The bench now takes the supply from the point's parameter (`.csparam`), and at slow_cold it read 210 µs to settle, 0.09 % without RST and 0.44 % from the displaced state (`signoff sim signoff/naicap.toml startup --corner slow_cold`, commit 3991419).
 
 **Overload reading taken before the channel had settled.** At slow_cold −20 °C the output was still falling by about 1 mV from power-up when the overload bench took its reading at 160 to 200 µs, so the output came back to its settled level 1.4 % below that reading and the bench reported no recovery. The shocks now start at 300 µs, after the reading at 260 to 300 µs.
+
+**A second gain code read at most typical dies.** In the trim runs of commit 91ee54b, 20 of the 36 points at tt read two gain codes, 0.33 ms more each, which put the sign-off over its 70 ms of transient. The first code is predicted from the mid-code step between the two dies (+30 to −30 fF), but the codes are judged on the step from +30 to +50 fF with the offset cancelled, and the channel's even-order nonlinearity makes that second chord's sensitivity 0.26 to 0.74 % higher. The prediction landed about 0.3 code low, often on the wrong side of half-way. `make gaincode` showed that the trim model itself holds: 1/S is straight in the code within 0.13 %, with 49.7 to 50.0 units fixed. The first code is now aimed with the chords' mean ratio, 1.005; every code is still chosen from measured sensitivities.
