@@ -137,7 +137,7 @@ The channel of commit 083695c was run as a designer would run it at a review: un
      - The sensor steps from +25 fF to ±300 fF for 100 µs and back. The summing nodes' common mode falls from 0.743 V to 0.633 V and climbs back at about 15 mV/ms, because the dc feedback's gate followed OUT alone and the feedback conducted unevenly in its two directions. The output stays 1.0 to 1.6 % high for more than 0.6 ms, and a full-scale reading creeps by +0.64 % over 4 ms.
      - serious
      - The pseudo-resistor's gates follow the soft minimum of IN and OUT. A buffer of NMOS series pairs in weak inversion, on IN and OUT in both orders, sets the replica's node, so the chain current goes as e^((OUT−Y)/UT) − e^((IN−Y)/UT), odd in IN − OUT. Each cell draws 46 to 51 nA more from IB.
-     - overload bench (``overload_recovery``, at most 300 µs, every corner at −20 and 85 °C, and ``cm_excursion_mv``): 107 to 257 µs and 4 to 42 mV in the clean-clone run of commit 3991419, after the shocks were moved 100 µs later so that the reading before them has settled at slow_cold −20 °C. ``make creep``: −0.054 % over 4 ms at tt, input common mode +3.4 mV (schematic, before the arrays were drawn).
+     - overload bench (``overload_recovery``, at most 300 µs, every corner at −20 and 85 °C, and ``cm_excursion_mv``): 107 to 257 µs and 4 to 42 mV in the clean-clone run of commit 3991419, after the shocks were moved 100 µs later so that the reading before them has settled at slow_cold −20 °C. ``make creep``: −0.039 % over 4 ms at tt, input common mode +2.5 mV, with the drawn core of commit 3991419 (−0.054 % and +3.4 mV before the arrays were drawn).
    * - D2
      - Started without RST, the channel read 2 % high after a supply ramp, and 3.7 % high from a displaced dc state (summing nodes near 0.49 V at fast_hot −20 °C), for milliseconds.
      - serious

@@ -85,7 +85,18 @@ The trim bench trims two dies in one run, with +30 fF and −30 fF of sensor imb
 
 Readings of 400 µs each (`make settle`) put the trim bench's readings within 0.08 % of their steps, its held sensitivity within 0.18 % and its offsets within 0.04 fF at slow_cold, 1.08 V and −20 °C, before the arrays were drawn. With the drawn core at tt (`signoff sim benches/long.toml settle --corner tt`, trim of commit 91ee54b) they were within 0.15 % of their steps, the held sensitivity within 0.15 % and the offsets within 0.02 fF.
 
-The trim over 30 mismatch samples (`make mismatch`) has not been run yet. The sign-off's own mismatch run has 8 samples, in the table above.
+The trim over 30 fixed-seed mismatch samples at tt (`make mismatch` on commit 3991419, each die trimmed and then held at 1.08 and 1.32 V and at −20 and 85 °C) gave the results below. The sign-off's own mismatch run has 8 samples, in the table above.
+
+| Figure | 30 samples, 4 points each |
+|---|---|
+| Residual offset, worse of +30 fF and −30 fF | 0.34 to 1.28 fF (limit 2 fF) |
+| Residual offset, both dies | mean −0.11 fF, standard deviation 0.66 fF |
+| Held sensitivity | 1.960 to 2.022 mV/fF (limit 1.94 to 2.06) |
+| Gain code | 12 or 13, none clamped |
+| Offset codes | none clamped |
+| Transient of a trim point | 0.94 to 1.31 ms |
+
+One die, sample 28, has its gain within 0.04 code of half-way between codes 12 and 13. Its trim read both codes, and its points took 1.31 ms, above the 1.2 ms that a trim point is meant to take. Every other point read one code.
 
 ### Overload
 
