@@ -3,17 +3,15 @@ naicap start-up with and without reset, and from a displaced dc state
 .include spice/naicap.spice
 .include benches/naicap_tb.spice
 .option method=gear reltol=1e-4
-* At slow_cold and reltol 1e-3 ngspice stopped during the supply ramp with
-* "timestep too small" in the low-pass isolation diode; 1e-4 runs through.
-* The full supply comes from the point's parameter: an op at t = 0, where
+
+* Take the full supply from the point's parameter. An op at t = 0, where
 * the ramp holds VDD at 0 V, does not solve at slow_cold.
 .csparam vsup = {vdd}
 
 * supply ramps from 0 V in 20 us; reset held until 50 us
 vdd vdd 0 pwl(0 0 20u {vdd})
-vref vref 0 {vdd}
 x1 vdd outp outn car inp inn naicap_tb dc=25 trst=50u
-.save v(outp) v(outn) v(inp) v(inn) v(vref)
+.save v(outp) v(outn) v(inp) v(inn)
 
 * bench clamp that holds both summing nodes at 0.49 V until a run starts
 .model clamp sw(vt=0.5 vh=0.1 ron=1k roff=1e14)
@@ -25,9 +23,7 @@ vhold hold 0 pwl(0 0 10n 0 20n 0)
 .control
 set wr_singlescale
 set wr_vecnames
-* the channel started from its operating point at full supply; this run
-* goes first because its operating point solved after the ramp run has
-* stopped on a timestep error in the low-pass isolation diode
+* start from the operating point at full supply
 alter @vdd[pwl] = [ 0 $&vsup 1 $&vsup ]
 tran 200n 400u
 wrdata normal.txt v(outp) v(outn)

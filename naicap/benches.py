@@ -21,6 +21,14 @@ TRIM_SENSOR = (10.0, [30.0, 10.0])
 ZERO_SENSOR = (10.0, [10.0])
 STAIRCASE_SENSOR = (0.0, [25.0, 12.5, 12.5])
 
+# The mid-code step goes from one die to the other (+30 to -30 fF), the
+# later steps from +30 to +50 fF with the offset cancelled. The channel's
+# even-order nonlinearity makes the second chord's sensitivity higher: by
+# 0.26 to 0.74 %, 0.50 % on average, in the trim runs of commit 91ee54b at
+# tt (nine dies), slow_cold and fast_hot. The first code is aimed with the
+# mean; every code is still chosen from measured sensitivities.
+TWO_DIE_RATIO = 1.005
+
 # Least settling after the first RST, after a sensor step and after a code
 # change with its RST. The output's low-pass (10 kHz, Q 0.7) overshoots by
 # about 4 % and peaks 120 us after a step at slow_cold, so no reading is
@@ -32,14 +40,6 @@ STAIRCASE_SENSOR = (0.0, [25.0, 12.5, 12.5])
 # the part of each step not yet settled is the same at every level and the
 # line fit takes it up as an offset; its first level comes from zero, twice
 # as far, so it gets longer, and every level is held to 0.1 %.
-# The mid-code step goes from one die to the other (+30 to -30 fF), the
-# later steps from +30 to +50 fF with the offset cancelled. The channel's
-# even-order nonlinearity makes the second chord's sensitivity higher: by
-# 0.26 to 0.74 %, 0.50 % on average, in the trim runs of commit 91ee54b at
-# tt (nine dies), slow_cold and fast_hot. The first code is aimed with the
-# mean; every code is still chosen from measured sensitivities.
-TWO_DIE_RATIO = 1.005
-
 FROM_ZERO = dict(settle_first=130e-6, settle_step=130e-6, settle_reset=130e-6)
 NEAR_ZERO = dict(settle_first=80e-6, settle_step=130e-6, settle_reset=80e-6)
 STAIRCASE = dict(settle_first=250e-6, settle_step=130e-6, settle_reset=130e-6, settled=1e-3)
