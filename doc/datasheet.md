@@ -76,7 +76,7 @@ RST must be high while the supply ramps and for a few carrier periods after it. 
 
 The trim runs at 1.2 V and 27 °C with the die's own sensor, and the codes are then held over supply and temperature. Each reading is the differential output averaged over one carrier period, taken once the output has settled: at least 130 µs after a change, then as soon as two successive carrier periods agree within 0.3 % of the change (or 0.1 mV). Every change of the codes asserts RST for 4 carrier periods, as the control logic will.
 
-1. At GAIN = 15 the output is read with the sensor at rest and after a known step of the sensor. The step gives the sensitivity, and GAIN is predicted from it, because the sensitivity goes as 1/Cf with Cf = (49 + GAIN) units. `make gaincode` measured the sensitivity at seven codes from 3 to 27 at each corner, and 1/S lay on a straight line in the code within 0.13 %, with 49.7 to 50.0 units fixed.
+1. At GAIN = 15 the output is read with the sensor at rest and after a known step of the sensor. The step gives the sensitivity, and GAIN is predicted from it, because the sensitivity goes as 1/Cf with Cf = (49 + GAIN) units. `make gaincode` measured the sensitivity at seven codes from 3 to 27 at each corner (cells of commit 3991419, OTA and arrays extracted, the rest on schematics), and 1/S lay on a straight line in the code within 0.13 %, with 49.7 to 50.0 units fixed.
 2. The predicted GAIN is read at rest and after a 20 fF step, with a first offset code chosen for the nominal 2.3 fF unit and at least 4 units from zero. The step gives the sensitivity at that code, and the change of the input-referred offset between the two codes gives the offset LSB in fF, so the MIM value is never assumed.
 3. If that sensitivity predicts another code, the other code is read too, and so is the neighbour when the prediction lies within 0.02 code of half-way. The code nearest 2 mV/fF is kept.
 4. OSIGN and OFS cancel the offset left at the chosen gain in measured LSBs. A code beyond 15 (offset) or outside 0 to 31 (gain) is clamped, and the trim bench prints `gain_clamped` and `offset_clamped` as figures.
@@ -85,7 +85,7 @@ The trim bench trims two dies in one run, with +30 fF and −30 fF of sensor imb
 
 Readings of 400 µs each (`make settle`) put the trim bench's readings within 0.08 % of their steps, its held sensitivity within 0.18 % and its offsets within 0.04 fF at slow_cold, 1.08 V and −20 °C, before the arrays were drawn. With the drawn core at tt (`signoff sim benches/long.toml settle --corner tt`, trim of commit 91ee54b) they were within 0.15 % of their steps, the held sensitivity within 0.15 % and the offsets within 0.02 fF.
 
-The trim over 30 fixed-seed mismatch samples at tt (`make mismatch` on commit 3991419, each die trimmed and then held at 1.08 and 1.32 V and at −20 and 85 °C) gave the results below. The sign-off's own mismatch run has 8 samples, in the table above.
+The trim over 30 fixed-seed mismatch samples at tt (`make mismatch` on commit 3991419, OTA and arrays extracted and the rest on schematics, each die trimmed and then held at 1.08 and 1.32 V and at −20 and 85 °C) gave the results below. The sign-off's own mismatch run has 8 samples, in the table above.
 
 | Figure | 30 samples, 4 points each |
 |---|---|
