@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 PYTHON ?= python3
 
-.PHONY: all python netlist layout test logic signoff typical mismatch settle report plots creep gaincode crossed flow gates area model model-noise model-linearity clean
+.PHONY: all python netlist layout test logic signoff typical mismatch settle report plots creep gaincode crossed flow gates area model model-noise model-linearity psrr clean
 
 all: netlist
 
@@ -131,6 +131,12 @@ model-noise: python netlist layout
 model-linearity: python netlist layout
 	signoff sim benches/long.toml model_linearity --corner tt,slow_cold,fast_hot -j 2 --out build/signoff/model_linearity
 	$(PYTHON) -m naicap.model plot-linearity build/signoff/model_linearity doc/model_linearity.png
+
+# Long run: 10 mV of supply ripple at the carrier, at the chopper's edges
+# and at 1 kHz, referred to the input, with naicap_ctrl clocking, at the
+# typical corner. Its result is recorded in the datasheet.
+psrr: python netlist layout gates
+	signoff sim benches/long.toml psrr --corner tt --out build/signoff/psrr
 
 clean:
 	rm -rf build

@@ -8,9 +8,10 @@ naicap recovery from a +300 fF and a -300 fF sensor shock
 * too small" in the low-pass isolation diode; 1e-4 runs through.
 
 * The sensor reads +25 fF, then +300 fF from 300 to 400 us and -300 fF from
-* 700 to 800 us, each shock followed by at least 300 us to recover in. The
-* reading before the shocks is taken at 260 to 300 us, when the channel has
-* settled from power-up at slow_cold and -20 C too. C1 + C2 stays 2 pF: each electrode keeps 850 fF in the
+* 810 to 910 us. Each shock is followed by 400 us, so that a return at the
+* 300 us limit is still seen to stay for 100 us. The reading before the
+* shocks is taken at 260 to 300 us, when the channel has settled from
+* power-up at slow_cold and -20 C too. C1 + C2 stays 2 pF: each electrode keeps 850 fF in the
 * fixture and the rest as switched units below.
 vdd vdd 0 {vdd}
 x1 vdd outp outn car inp inn naicap_tb dc=0 csw=300
@@ -25,8 +26,8 @@ x1 vdd outp outn car inp inn naicap_tb dc=0 csw=300
 * shock controls, edges at the middle of a carrier half period
 vpa ctlpa 0 pwl(0 0 302.5u 0 302.6u 1 402.5u 1 402.6u 0)
 vpb ctlpb 0 pwl(0 0 307.5u 0 307.6u 1 407.5u 1 407.6u 0)
-vna ctlna 0 pwl(0 0 702.5u 0 702.6u 1 802.5u 1 802.6u 0)
-vnb ctlnb 0 pwl(0 0 707.5u 0 707.6u 1 807.5u 1 807.6u 0)
+vna ctlna 0 pwl(0 0 812.5u 0 812.6u 1 912.5u 1 912.6u 0)
+vnb ctlnb 0 pwl(0 0 817.5u 0 817.6u 1 917.5u 1 917.6u 0)
 
 * C1: 162.5 fF closed except in the negative shock
 c1a car s1a 81.25f
@@ -65,7 +66,7 @@ s4bs s4b car 0 ctlnb closelow
 .control
 set wr_singlescale
 set wr_vecnames
-tran 200n 1.1m
+tran 200n 1.32m
 wrdata overload.txt v(outp) v(outn) v(inp) v(inn) v(ctlpa) v(ctlna)
 .endc
 .end

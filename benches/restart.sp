@@ -3,7 +3,7 @@ naicap starts with the reset never asserted, from a ramp and from a displaced dc
 .include spice/naicap.spice
 .include benches/naicap_tb.spice
 .include benches/drive_sources.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-12
 
 * Take the full supply from the point's parameter. An op at t = 0, where
 * the ramp holds VDD at 0 V, does not solve at slow_cold.

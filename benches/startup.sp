@@ -4,7 +4,7 @@ naicap start-up with naicap_ctrl, from a reset and with RSTN released early
 .include benches/naicap_tb.spice
 .include benches/drive_ctrl.spice
 .include build/flow/naicap_ctrl.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-12
 
 * One start a run, chosen by startrun: the co-simulated logic runs once in
 * an ngspice session, so the start-up bench runs this deck three times.

@@ -229,16 +229,40 @@ def run_startup():
     folder = Path(spice.environment("SIGNOFF_DIR"))
     header = spice.environment("SIGNOFF_HEADER")
     netlist = spice.environment("SIGNOFF_NETLIST")
-    deck = model.wrapped_deck(STARTUP_DECK, header, netlist)
+    deck = spice.wrapped_deck(STARTUP_DECK, header, netlist)
     for index, name in enumerate(STARTUP_RUNS):
         progress(f"start-up run {name}")
         path = folder / f"{name}.sp"
         path.write_text(deck.replace("\n.param startrun=0\n", f"\n.param startrun={index}\n", 1))
         spice.write_spiceinit(folder)
-        model.run_spice(path, folder)
+        spice.run_spice(path, folder)
         if not (folder / f"{name}.txt").exists():
             raise spice.SpiceError(f"start-up run {name} wrote no waveform")
     post.startup(folder)
+
+
+PSRR_DECK = "benches/psrr.sp"
+PSRR_RUNS = ["carrier", "edges", "slow"]
+
+
+def run_psrr():
+    """The supply ripple deck once for each ripple, then its figures."""
+    folder = Path(spice.environment("SIGNOFF_DIR"))
+    deck = spice.wrapped_deck(PSRR_DECK, spice.environment("SIGNOFF_HEADER"),
+                              spice.environment("SIGNOFF_NETLIST"))
+    spice.write_spiceinit(folder)
+    for index, name in enumerate(PSRR_RUNS):
+        progress(f"ripple run {name}")
+        path = folder / f"psrr_{name}.sp"
+        text = deck.replace("\n.param psrrrun=0\n", f"\n.param psrrrun={index}\n", 1)
+        text = text.replace("wrdata psrr.txt", f"wrdata psrr_{name}.txt", 1)
+        if f"psrrrun={index}" not in text or f"psrr_{name}.txt" not in text:
+            raise spice.SpiceError(f"{PSRR_DECK}: no psrrrun parameter or wrdata line to set")
+        path.write_text(text)
+        spice.run_spice(path, folder)
+        if not (folder / f"psrr_{name}.txt").exists():
+            raise spice.SpiceError(f"ripple run {name} wrote no waveform")
+    post.psrr(folder)
 
 
 def _readings(session):
@@ -248,12 +272,12 @@ def _readings(session):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="naicap command benches")
-    parser.add_argument("bench", choices=["trim", "linearity", "settle", "gaincode", "startup"])
+    parser.add_argument("bench", choices=["trim", "linearity", "settle", "gaincode", "startup", "psrr"])
     args = parser.parse_args(argv)
     started = time.time()
     try:
         {"trim": run_trim, "linearity": run_linearity, "settle": run_settle,
-         "gaincode": run_gaincode, "startup": run_startup}[args.bench]()
+         "gaincode": run_gaincode, "startup": run_startup, "psrr": run_psrr}[args.bench]()
     except (spice.SpiceError, trim.TrimError, measure.MeasureError, model.ModelError) as error:
         progress(f"failed: {error}")
         return 1

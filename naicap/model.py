@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from naicap import measure, spice
+from naicap import measure, spice, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model/naicap_model.sv", ROOT / "model/naicap_model_tb.sv"]
@@ -20,37 +20,39 @@ TIMEOUT = 1800
 
 # block decks and the figures taken from each
 DECKS = {
-    "cfarray": ("benches/cfarray.sp", ["cf_p_g0_ff", "cf_n_g0_ff", "cf_p_g15_ff", "cf_n_g15_ff",
-                                       "step_mean_ff"]),
+    "cfarray": ("benches/cfarray.sp", ["step_mean_ff"]),
     "inject": ("benches/inject.sp", ["ofs_unit_p_ff", "ofs_unit_n_ff"]),
     "model_ca": ("benches/model_ca.sp", ["ca_gain_v", "ca_phase_deg", "hp_corner_hz",
                                          "ota_swing_v"]),
     "model_ca_tran": ("benches/model_ca_tran.sp", ["ca_window_v", "ca_offset_v",
+                                                   "ca_window_g0_v", "ca_window_g31_v",
                                                    "ca_imbalance_ff"]),
     "amp_noise": ("benches/amp_noise.sp", ["noise_af", "out_noise_nv"]),
     "demod": ("benches/demod.sp", ["chop_loss_pct"]),
     "lpf": ("benches/lpf.sp", ["dc_gain", "f0_khz", "q", "out_offset_mv", "out_noise_uv"]),
 }
-CHANNEL_DECK = "benches/channel.sp"
-CHANNEL_FIGURES = ["sensitivity_mv_per_ff", "out_pos_mv", "out_neg_mv", "rst_release_us"]
 
 # carrier, and the windows that the chopper passes in each half period
 CARRIER_HZ = 100e3
 HALF_PERIOD = 5e-6
 WINDOW = (1e-6, 4.95e-6)
 MID_GAIN = 15
+GAIN_MAX = 31
 NOT_MEASURED_AF = 1e3
 
 # fixed seeds of the model's noise sequences
 AMP_SEED = 1101
 LPF_SEED = 2203
 
-# the channel bench's run: RST until naicap_ctrl releases it, +25 fF to
-# 220 us, -25 fF to 420 us
+# the agreement's transistor readings: the trim's least settling, and
+# each reading held until its last two carrier periods agree
+AGREEMENT_SETTLE = dict(settle_first=130e-6, settle_step=130e-6, settle_reset=130e-6)
+
+# the model's own run for the noise and linearity records: RST until
+# 20 us, +25 fF to 220 us, -25 fF to 420 us
 CHANNEL_STEP_US = 220.0
 CHANNEL_END_US = 420.0
 CHANNEL_STEP_FF = 50.0
-CHANNEL_TRANSIENT_MS = 0.42
 
 # long records
 NOISE_RECORD_MS = 100.0
@@ -67,10 +69,8 @@ PARAMETER_NAMES = ["cf0_ff", "cf_step_ff", "ofs_unit_ff", "ca_offset_ff", "vcar_
                    "lpf_f0_hz", "lpf_q", "lpf_offset_v", "amp_noise_v", "lpf_noise_v",
                    "amp_seed", "lpf_seed"]
 
-COSIM_FAILURE = re.compile(r"can not be reused|mismatched XSPICE|Unable to open input file")
-STEPPING_WARNING = re.compile(r"^Warning: (dynamic gmin|true gmin|source) stepping failed$", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-FAILURE_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|failed", re.IGNORECASE)
+FAILURE_LINE = spice.FAILURE_LINE
 
 
 class ModelError(RuntimeError):
@@ -124,53 +124,13 @@ def one(figures, name):
     return float(np.mean(values))
 
 
-def included(match):
-    """An include from the root; a generated file naming $ROOT goes in whole."""
-    path = ROOT / match.group(1)
-    text = path.read_text() if path.suffix == ".spice" and path.exists() else ""
-    if "$ROOT" in text:
-        return text.replace("$ROOT", str(ROOT))
-    return f".include {path}"
-
-
-def wrapped_deck(deck, header, netlist):
-    """A bench deck behind the point's header and cells, with root paths."""
-    lines = Path(ROOT / deck).read_text().splitlines()
-    body = [re.sub(r"^\.include\s+(?!/)(\S+)", included, line, flags=re.IGNORECASE)
-            for line in lines[1:]]
-    return "\n".join([lines[0], f".include {Path(header).resolve()}",
-                      f".include {Path(netlist).resolve()}", *body]) + "\n"
-
-
-def run_spice(path, folder):
-    """Run a deck in batch mode in its folder and return what ngspice printed."""
-    log = Path(folder) / f"{Path(path).stem}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", Path(path).name], cwd=folder, capture_output=True,
-                                text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{path}: ngspice gave no answer in {TIMEOUT} s") from None
-    output = result.stdout + result.stderr
-    log.write_text(output)
-    if result.returncode != 0:
-        raise ModelError(f"{path}: ngspice exited with {result.returncode}; see {log}")
-    # A failed gmin or source step is a warning: ngspice goes on to its
-    # next method, and a transient that then cannot start aborts anyway.
-    for line in output.splitlines():
-        if STEPPING_WARNING.search(line):
-            continue
-        if FAILURE_LINE.search(line) or COSIM_FAILURE.search(line):
-            raise ModelError(f"{path}: {line.strip()}; see {log}")
-    return output
-
-
 def run_deck(name, deck, folder, header, netlist):
     """Run one deck in batch mode and return its figures."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     spice.write_spiceinit(folder)
-    (folder / "run.sp").write_text(wrapped_deck(deck, header, netlist))
-    return parse_figures(run_spice(folder / "run.sp", folder), name)
+    (folder / "run.sp").write_text(spice.wrapped_deck(deck, header, netlist))
+    return parse_figures(spice.run_spice(folder / "run.sp", folder), name)
 
 
 def block_figures(folder, header, netlist):
@@ -197,6 +157,22 @@ def window_factor(hp_corner_hz, half=HALF_PERIOD, window=WINDOW):
     return start * tau * (math.exp(-first / tau) - math.exp(-last / tau)) / (last - first)
 
 
+def fixed_units(figures):
+    """Fixed feedback in units of the gain step, from the amplifier's windows.
+
+    The window goes as 1 / (fixed + code) in units of the step, so its
+    inverse is a straight line in the code whose intercept over its slope
+    is the fixed part.
+    """
+    codes = [0, MID_GAIN, GAIN_MAX]
+    windows = [one(figures, name) for name in ("ca_window_g0_v", "ca_window_v", "ca_window_g31_v")]
+    if min(windows) <= 0 or not windows[0] > windows[1] > windows[2]:
+        raise ModelError("amplifier windows at codes 0, 15 and 31 do not fall with the code: "
+                         + ", ".join(f"{value:.4g} V" for value in windows))
+    slope, intercept = np.polyfit(codes, 1 / np.array(windows), 1)
+    return intercept / slope
+
+
 def parameters(figures, vcar_v):
     """Model parameters of one corner from its block figures.
 
@@ -206,12 +182,16 @@ def parameters(figures, vcar_v):
     as half the difference of the window means at +25 and -25 fF over
     Delta C x carrier / 2 / Cf at the mid code, less the high-pass droop
     that the model adds itself. Half their sum is the amplifier's offset.
+    The feedback at code 0 is the array's step times the fixed units that
+    the amplifier's own windows at codes 0, 15 and 31 give, so that it holds
+    the wiring and the dc feedback's capacitance, which the array bench
+    leaves out.
     """
-    cf0 = np.mean([one(figures, "cf_p_g0_ff"), one(figures, "cf_n_g0_ff")])
-    cf_mid = np.mean([one(figures, "cf_p_g15_ff"), one(figures, "cf_n_g15_ff")])
     cf_step = one(figures, "step_mean_ff")
-    if cf0 <= 0 or cf_step <= 0:
-        raise ModelError(f"feedback array of {cf0:.4g} fF and steps of {cf_step:.4g} fF")
+    if cf_step <= 0:
+        raise ModelError(f"feedback array steps of {cf_step:.4g} fF")
+    cf0 = cf_step * fixed_units(figures)
+    cf_mid = cf0 + MID_GAIN * cf_step
 
     # high-pass lead and closed-loop lag at the carrier
     hp_corner = one(figures, "hp_corner_hz")
@@ -291,15 +271,19 @@ def compile_model(folder):
 
 def run_model(image, params, segments, folder, name, codes=(MID_GAIN, 0, 0), noise=False,
               record=None):
-    """Run the model through segments of (duration us, imbalance fF, RST).
+    """Run the model through segments of (duration us, imbalance fF, RST),
+    each with its own (gain, osign, ofs) as a fourth item where it differs.
 
     Returns the mean output of each segment over its last carrier period.
     """
     folder = Path(folder)
     stimulus = folder / f"{name}.stimulus"
-    gain, osign, ofs = codes
-    stimulus.write_text("".join(f"{duration:.9g} {level:.9g} {gain} {osign} {ofs} {rst}\n"
-                                for duration, level, rst in segments))
+    lines = []
+    for segment in segments:
+        duration, level, rst = segment[:3]
+        gain, osign, ofs = segment[3] if len(segment) > 3 else codes
+        lines.append(f"{duration:.9g} {level:.9g} {gain} {osign} {ofs} {rst}\n")
+    stimulus.write_text("".join(lines))
     command = ["vvp", "-n", str(image), f"+params={Path(params).resolve()}",
                f"+stimulus={stimulus.resolve()}"]
     if not noise:
@@ -401,27 +385,72 @@ def prepare(folder, header, netlist, vcar):
     return figures, values, params, compile_model(folder)
 
 
+def transistor_codes(folder, header, netlist):
+    """The transistor channel at the mid code and at both ends of the gain code.
+
+    One ngspice session with the codes and RST from the bench: +25 and
+    -25 fF at each code, RST for four carrier periods on each change, and
+    each reading held until its last two carrier periods agree.
+    """
+    requests = []
+    for gain, levels in ((MID_GAIN, (25.0, -25.0)), (0, (-25.0, 25.0)), (GAIN_MAX, (25.0, -25.0))):
+        requests += [(trim.Codes(gain=gain), level) for level in levels]
+    with spice.Session(folder, header, netlist, spice.Sensor(0.0, [CHANNEL_STEP_FF / 2]),
+                       "codes") as session:
+        values = spice.Channel(session, **AGREEMENT_SETTLE).measure(requests)
+        segments = list(session.segments)
+    sensitivities = {}
+    for index in range(0, len(requests), 2):
+        codes = requests[index][0]
+        first, second = values[index:index + 2]
+        levels = requests[index][1], requests[index + 1][1]
+        sensitivities[codes.gain] = (first - second) / (levels[0] - levels[1]) * 1e3
+    return sensitivities, segments
+
+
+def model_segments(segments):
+    """A session's segments as the model's, with its RST before each code."""
+    model = []
+    for index, segment in enumerate(segments):
+        codes = (segment.codes.gain, segment.codes.osign, segment.codes.ofs)
+        duration = (segment.stop - segment.start) * 1e6
+        if index == 0:
+            held = spice.RESET_START * 1e6
+        elif segment.reset:
+            held = spice.RESET_TIME * 1e6
+        else:
+            held = 0.0
+        if held:
+            model.append((held, segment.level, 1, codes))
+        model.append((duration - held, segment.level, 0, codes))
+    return model
+
+
 def run_agreement():
     folder, header, netlist, vcar = point()
-    _, _, params, image = prepare(folder, header, netlist, vcar)
+    _, values, params, image = prepare(folder, header, netlist, vcar)
+    report("cf_fixed_units", values["cf0_ff"] / values["cf_step_ff"])
 
-    # the transistors, then the model with RST released where naicap_ctrl released it
-    progress("transistor channel at +25 and -25 fF, 0.42 ms")
-    channel = require(run_deck("channel", CHANNEL_DECK, folder, header, netlist),
-                      CHANNEL_FIGURES, "channel")
-    transistors = one(channel, "sensitivity_mv_per_ff")
-    rst_us = one(channel, "rst_release_us")
-    report("rst_release_us", rst_us)
-    progress(f"model at +25 and -25 fF, RST released at {rst_us:.1f} us")
-    model = model_sensitivity(image, params, folder, rst_us)
-    if transistors == 0:
-        raise ModelError("the transistor channel left its working state")
-    report("model_sensitivity_mv_per_ff", model)
-    report("transistor_sensitivity_mv_per_ff", transistors)
-    error = sensitivity_error_pct(model, transistors)
-    report("sensitivity_error_signed_pct", error)
-    report("sensitivity_error_pct", abs(error))
-    report("transient_ms", CHANNEL_TRANSIENT_MS)
+    # the transistors, then the model through the same segments
+    progress("transistor channel at gain codes 15, 0 and 31, +25 and -25 fF")
+    transistors, segments = transistor_codes(folder, header, netlist)
+    progress("model through the same segments")
+    stimulus = model_segments(segments)
+    means = run_model(image, params, stimulus, folder, "codes")
+    readings = [mean for mean, segment in zip(means, stimulus) if not segment[2]]
+    errors = {}
+    for position, gain in enumerate((MID_GAIN, 0, GAIN_MAX)):
+        first, second = readings[2 * position:2 * position + 2]
+        levels = (25.0, -25.0) if gain != 0 else (-25.0, 25.0)
+        model = (first - second) / (levels[0] - levels[1]) * 1e3
+        errors[gain] = sensitivity_error_pct(model, transistors[gain])
+        report(f"model_sensitivity_code_{gain}_mv_per_ff", model)
+        report(f"transistor_sensitivity_code_{gain}_mv_per_ff", transistors[gain])
+        report(f"sensitivity_error_code_{gain}_pct", errors[gain])
+    report("sensitivity_error_signed_pct", errors[MID_GAIN])
+    report("sensitivity_error_pct", abs(errors[MID_GAIN]))
+    report("code_ends_error_pct", abs(measure.worst([errors[0], errors[GAIN_MAX]])))
+    report("transient_ms", segments[-1].stop * 1e3)
 
 
 def run_noise():

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from naicap import measure
+from naicap import measure, spice
 
 PERIOD = 10e-6
 SETTLE_V = 1e-3
@@ -21,6 +21,7 @@ DISPLACED_TOLERANCE_V = 0.02
 
 RECOVERY_PCT = 1.0
 REFERENCE_WINDOW = 40e-6
+RECOVERY_ROOM = 400e-6
 SHOCK_FF = 300.0
 NOT_RECOVERED_US = 1e6
 NOT_MEASURED_MV = 1e6
@@ -152,6 +153,13 @@ def shock_window(time, control):
     return rises[0], falls[0]
 
 
+def settled(means, step):
+    """True when the last two period means agree, as the trim's readings must."""
+    if len(means) < 2:
+        raise measure.MeasureError("fewer than two carrier periods to compare")
+    return abs(means[-1] - means[-2]) <= max(spice.Channel.SETTLED_V, spice.SETTLED * abs(step))
+
+
 def recovery_time(ends, means, reference, release, stop, tolerance_pct=RECOVERY_PCT):
     """Time from the release until the period means stay within tolerance.
 
@@ -188,6 +196,13 @@ def overload(folder):
     reference = float(np.mean(output[before]))
     common_before = float(np.mean(common[before]))
     report("reference_mv", reference * 1e3)
+    if not settled(output[before], reference):
+        print(f"overload bench failed: the reading before the shocks still moves, "
+              f"{(output[before][-1] - output[before][-2]) * 1e3:.3f} mV in its last period",
+              file=sys.stderr)
+        report("recovery_us", NOT_RECOVERED_US)
+        report("cm_excursion_mv", NOT_MEASURED_MV)
+        return
 
     # the reading must be a live channel's, and each shock must reach the output
     floor = FLOOR_MV_PER_FF * IMBALANCE_FF * 1e-3
@@ -203,11 +218,20 @@ def overload(folder):
         report("cm_excursion_mv", NOT_MEASURED_MV)
         return
 
-    # recovery of each shock, judged until the next shock or the end of the run
+    # recovery of each shock, judged until the next shock or the end of the
+    # run, which must leave room after a late return and end settled
     recoveries = []
     for label, (start, release), stop in (("pos", positive, negative[0]),
                                           ("neg", negative, time[-1])):
+        if stop - release < RECOVERY_ROOM - 1e-9:
+            raise measure.MeasureError(f"{label} shock: {(stop - release) * 1e6:.0f} us to recover in, "
+                                       f"less than {RECOVERY_ROOM * 1e6:.0f} us")
         seconds = recovery_time(ends, output, reference, release, stop)
+        window = output[(ends - PERIOD >= release) & (ends <= stop + 1e-12)]
+        if seconds < NOT_RECOVERED_US * 1e-6 and not settled(window, reference):
+            print(f"{label} shock: still moving by {(window[-1] - window[-2]) * 1e3:.3f} mV "
+                  f"a period at {stop * 1e6:.0f} us", file=sys.stderr)
+            seconds = NOT_RECOVERED_US * 1e-6
         if seconds >= NOT_RECOVERED_US * 1e-6:
             print(f"{label} shock: not within {RECOVERY_PCT} % of {reference * 1e3:.3f} mV "
                   f"by {stop * 1e6:.0f} us", file=sys.stderr)
@@ -222,7 +246,62 @@ def overload(folder):
     report("cm_excursion_mv", float(excursion.max()) * 1e3)
 
 
-COMMANDS = {"startup": startup, "restart": restart, "overload": overload}
+RIPPLE_V = 10e-3
+RIPPLE_START = 300e-6
+SLOW_RIPPLE_HZ = 1e3
+
+
+def ripple_shift(run):
+    """Shift of the period means from the last period before the ripple to the end."""
+    ends, means = period_means(run["time"], run["v(outp)"] - run["v(outn)"])
+    before = means[ends <= RIPPLE_START + 1e-12]
+    if before.size < 2 or ends[-1] < RIPPLE_START + 2 * PERIOD:
+        raise measure.MeasureError("too little run before or after the ripple starts")
+    if not settled(before, before[-1]) or not settled(means, before[-1]):
+        raise measure.MeasureError("a reading of the ripple run still moves in its last period")
+    return means[-1] - before[-1], before[-1]
+
+
+def slow_ripple(run, frequency=SLOW_RIPPLE_HZ):
+    """Amplitude of the output's component at the ripple's frequency.
+
+    A whole number of ripple periods from the ripple's start is fitted with a
+    sine, a cosine and a constant over the carrier-period means.
+    """
+    ends, means = period_means(run["time"], run["v(outp)"] - run["v(outn)"])
+    cycles = np.floor((ends[-1] - RIPPLE_START) * frequency + 1e-6)
+    if cycles < 1:
+        raise measure.MeasureError("less than one period of the slow ripple")
+    inside = (ends - PERIOD >= RIPPLE_START - 1e-12) & (ends <= RIPPLE_START + cycles / frequency + 1e-12)
+    middle = ends[inside] - PERIOD / 2
+    phase = 2 * np.pi * frequency * (middle - RIPPLE_START)
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    coefficients, *_ = np.linalg.lstsq(basis, means[inside], rcond=None)
+    # a period mean of a sine is the sine times sinc of the period
+    sinc = np.sinc(frequency * PERIOD)
+    return float(np.hypot(coefficients[0], coefficients[1]) / sinc)
+
+
+def psrr(folder):
+    names = ["v(outp)", "v(outn)", "v(vdd)"]
+    runs = {name: measure.read_wrdata(folder / f"psrr_{name}.txt", names)
+            for name in ("carrier", "edges", "slow")}
+    shifts = {}
+    for name in ("carrier", "edges"):
+        shifts[name], reading = ripple_shift(runs[name])
+    sensitivity = reading / IMBALANCE_FF
+    if sensitivity < FLOOR_MV_PER_FF * 1e-3:
+        raise measure.MeasureError(f"the channel reads {reading * 1e3:.2f} mV at {IMBALANCE_FF:g} fF")
+    report("reading_mv", reading * 1e3)
+    for name in ("carrier", "edges"):
+        report(f"{name}_shift_uv", shifts[name] * 1e6)
+        report(f"{name}_af_per_mv", shifts[name] / sensitivity / (RIPPLE_V * 1e3) * 1e3)
+    amplitude = slow_ripple(runs["slow"])
+    report("slow_amplitude_uv", amplitude * 1e6)
+    report("slow_af_per_mv", amplitude / sensitivity / (RIPPLE_V * 1e3) * 1e3)
+
+
+COMMANDS = {"startup": startup, "restart": restart, "overload": overload, "psrr": psrr}
 
 
 def main(argv=None):

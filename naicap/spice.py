@@ -24,6 +24,7 @@ RESET_TIME = 4 * PERIOD
 EDGE = 10e-9
 WINDOW = PERIOD
 TSTOP = 20e-3
+TMAX = 400e-9
 TIMEOUT = 1800
 
 PROBES = ["v(outp)", "v(outn)", "v(x1.xdut.cap)", "v(x1.xdut.can)",
@@ -38,6 +39,12 @@ SUMMING_CM = 0.05
 
 class SpiceError(RuntimeError):
     """An ngspice run that failed or left no usable result."""
+
+
+# lines of a batch run that fail it, and the warnings that do not
+FAILURE_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|failed", re.IGNORECASE)
+COSIM_FAILURE = re.compile(r"can not be reused|mismatched XSPICE|Unable to open input file")
+STEPPING_WARNING = re.compile(r"^Warning: (dynamic gmin|true gmin|source) stepping failed$", re.IGNORECASE)
 
 
 def environment(name):
@@ -71,6 +78,46 @@ def write_spiceinit(folder):
             raise SpiceError(f"missing {osdi / name}")
         lines.append(f"osdi {osdi / name}")
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def included(match):
+    """An include from the root; a generated file naming $ROOT goes in whole."""
+    path = ROOT / match.group(1)
+    text = path.read_text() if path.suffix == ".spice" and path.exists() else ""
+    if "$ROOT" in text:
+        return text.replace("$ROOT", str(ROOT))
+    return f".include {path}"
+
+
+def wrapped_deck(deck, header, netlist):
+    """A bench deck behind the point's header and cells, with root paths."""
+    lines = Path(ROOT / deck).read_text().splitlines()
+    body = [re.sub(r"^\.include\s+(?!/)(\S+)", included, line, flags=re.IGNORECASE)
+            for line in lines[1:]]
+    return "\n".join([lines[0], f".include {Path(header).resolve()}",
+                      f".include {Path(netlist).resolve()}", *body]) + "\n"
+
+
+def run_spice(path, folder):
+    """Run a deck in batch mode in its folder and return what ngspice printed."""
+    log = Path(folder) / f"{Path(path).stem}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", Path(path).name], cwd=folder, capture_output=True,
+                                text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{path}: ngspice gave no answer in {TIMEOUT} s") from None
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise SpiceError(f"{path}: ngspice exited with {result.returncode}; see {log}")
+    # A failed gmin or source step is a warning: ngspice goes on to its
+    # next method, and a transient that then cannot start aborts anyway.
+    for line in output.splitlines():
+        if STEPPING_WARNING.search(line):
+            continue
+        if FAILURE_LINE.search(line) or COSIM_FAILURE.search(line):
+            raise SpiceError(f"{path}: {line.strip()}; see {log}")
+    return output
 
 
 def pwl(points):
@@ -212,12 +259,15 @@ class Session:
         return self.segments[self.read - 1].stop if self.read else 0.0
 
     def deck(self):
+        # chgtol 1e-12 ends the rejected timepoints at the carrier edges and
+        # halves the CPU of a run; against reltol 1e-4 the channel's
+        # sensitivity moved by less than 0.01 % (benches/channel.sp at tt)
         lines = [
             f"naicap channel session {self.name}",
             f".include {self.header}",
             f".include {self.netlist}",
             *[f".include {ROOT / level}" for level in LEVELS],
-            ".option method=gear reltol=1e-3",
+            ".option method=gear reltol=1e-3 chgtol=1e-12",
             "vdd vdd 0 {vdd}",
             f"x1 vdd outp outn car inp inn naicap_tb dc={self.sensor.dc:.9g} "
             f"csw={self.sensor.switched_ff:.9g}",
@@ -254,7 +304,7 @@ class Session:
         self._alter_sources()
         stop = self.segments[-1].stop
         commands = ["delete all", f"stop when time > {stop:.9g}"]
-        commands.append("resume" if self.running else f"tran 200n {TSTOP:.9g}")
+        commands.append("resume" if self.running else f"tran 200n {TSTOP:.9g} 0 {TMAX:.9g}")
         self.running = True
         output = self.folder / f"{self.name}.txt"
         commands.append(f"wrdata {output.name} " + " ".join(PROBES))

@@ -14,6 +14,7 @@ FIGURES = {
     "ofs_unit_p_ff": [2.2], "ofs_unit_n_ff": [2.4],
     "ca_gain_v": [0.0194], "ca_phase_deg": [-2.0], "hp_corner_hz": [2000.0], "ota_swing_v": [1.1],
     "ca_window_v": [0.049], "ca_offset_v": [0.00049], "ca_imbalance_ff": [25.0],
+    "ca_window_g0_v": [0.049 * 64.5 / 49.5], "ca_window_g31_v": [0.049 * 64.5 / 80.5],
     "noise_af": [0.22], "out_noise_nv": [400.0],
     "chop_loss_pct": [0.2],
     "dc_gain": [0.98], "f0_khz": [10.0], "q": [0.7], "out_offset_mv": [0.5], "out_noise_uv": [100.0],
@@ -60,14 +61,14 @@ def test_window_factor_matches_a_simulated_square_wave():
 
 def test_parameters_give_known_values():
     values = model.parameters(FIGURES, 0.6)
-    assert values["cf0_ff"] == pytest.approx(115.5)
+    assert values["cf0_ff"] == pytest.approx(49.5 * 2.35)
     assert values["cf_step_ff"] == pytest.approx(2.35)
     assert values["ofs_unit_ff"] == pytest.approx(2.3)
 
-    # 25 fF with a 0.3 V carrier over 150.5 fF, less the droop
-    ideal = 25 * 0.3 / 150.5
+    # 25 fF with a 0.3 V carrier over 64.5 steps of 2.35 fF, less the droop
+    ideal = 25 * 0.3 / (64.5 * 2.35)
     assert values["ca_gain"] == pytest.approx(0.049 / ideal / model.window_factor(2000.0))
-    assert values["ca_gain"] == pytest.approx(0.9911, abs=2e-3)
+    assert values["ca_gain"] == pytest.approx(0.9972, abs=2e-3)
 
     # 2 deg of net lag with a 1.146 deg high-pass lead leaves 3.146 deg
     lag = math.atan(2000 / 100e3) + math.radians(2.0)
@@ -80,6 +81,34 @@ def test_parameters_give_known_values():
     assert values["lpf_offset_v"] == pytest.approx(0.5e-3)
     assert values["amp_noise_v"] == pytest.approx(400e-9 / math.cos(lag))
     assert values["lpf_noise_v"] == pytest.approx(100e-6 / math.sqrt(math.pi / 2 * 10e3 * 0.7) / 0.98)
+
+
+def test_fixed_feedback_from_the_windows_at_three_codes():
+    assert model.fixed_units(FIGURES) == pytest.approx(49.5)
+    wider = dict(FIGURES, ca_window_g0_v=[0.049 * 67.5 / 52.5], ca_window_v=[0.049 * 67.5 / 67.5],
+                 ca_window_g31_v=[0.049 * 67.5 / 83.5])
+    assert model.fixed_units(wider) == pytest.approx(52.5)
+
+
+@pytest.mark.parametrize("swap", [("ca_window_g0_v", "ca_window_g31_v"), ("ca_window_v", "ca_window_g0_v")])
+def test_windows_that_do_not_fall_with_the_code_fail(swap):
+    figures = dict(FIGURES)
+    figures[swap[0]], figures[swap[1]] = FIGURES[swap[1]], FIGURES[swap[0]]
+    with pytest.raises(model.ModelError):
+        model.fixed_units(figures)
+
+
+def test_model_segments_hold_rst_before_each_code():
+    Segment = model.spice.Segment
+    codes = [model.trim.Codes(gain=15), model.trim.Codes(gain=0)]
+    segments = [Segment(codes[0], 25.0, 0.0, 150e-6, False),
+                Segment(codes[0], -25.0, 150e-6, 280e-6, False),
+                Segment(codes[1], -25.0, 280e-6, 450e-6, True)]
+    stimulus = model.model_segments(segments)
+    assert [item[2] for item in stimulus] == [1, 0, 0, 1, 0]
+    assert [item[0] for item in stimulus] == pytest.approx([10.0, 140.0, 130.0, 40.0, 130.0])
+    assert [item[3] for item in stimulus] == [(15, 0, 0)] * 3 + [(0, 0, 0)] * 2
+    assert [item[1] for item in stimulus] == [25.0, 25.0, -25.0, -25.0, -25.0]
 
 
 def test_a_phase_lead_beyond_the_high_pass_fails():
@@ -223,30 +252,3 @@ def test_low_pass_noise_reaches_the_output_at_its_density(icarus, tmp_path):
     time_s, value = model.read_record(record, 2e-3)
     _, _, density = model.noise_density(time_s, value)
     assert density == pytest.approx(KNOWN["lpf_noise_v"] * KNOWN["lpf_gain"], rel=0.15)
-
-
-def test_spice_run_passes_stepping_warnings_and_fails_on_aborts(tmp_path, monkeypatch):
-    class Result:
-        returncode = 0
-        stderr = ""
-
-    def fake(text):
-        def run(*args, **kwargs):
-            result = Result()
-            result.stdout = text
-            return result
-        return run
-
-    deck = tmp_path / "ramp.sp"
-    deck.write_text("* deck\n")
-    monkeypatch.setattr(model.subprocess, "run", fake(
-        "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
-        "Note: Transient op finished successfully\n"))
-    assert "successfully" in model.run_spice(deck, tmp_path)
-    for text in ("doAnalyses: TRAN:  Timestep too small; time = 1e-05\n",
-                 "tran simulation(s) aborted\n",
-                 "x.vvp: Unable to open input file.\n",
-                 "Message: Warning: mismatched XSPICE/co-simulator input counts: 5/0.\n"):
-        monkeypatch.setattr(model.subprocess, "run", fake(text))
-        with pytest.raises(model.ModelError):
-            model.run_spice(deck, tmp_path)

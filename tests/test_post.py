@@ -10,7 +10,7 @@ READING = 0.048
 STEP = 0.1e-6
 OVERLOAD_NAMES = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(ctlpa)", "v(ctlna)"]
 POSITIVE = (202.5e-6, 302.5e-6)
-NEGATIVE = (502.5e-6, 602.5e-6)
+NEGATIVE = (712.5e-6, 812.5e-6)
 
 
 def write(path, time, columns):
@@ -24,11 +24,11 @@ def pulse(time, start, stop):
     return np.where((time >= start) & (time < stop), 1.0, 0.0)
 
 
-def overload_run(folder, deviations, common_drop=0.0, stop=800e-6):
+def overload_run(folder, deviations, common_drop=0.0, stop=1220e-6, drift=0.0):
     """Channel output around two shocks; deviations is (pos, neg), each a list of
     (seconds after the release, fraction of the reading) pieces."""
     time = np.arange(0, stop + STEP / 2, STEP)
-    output = np.full_like(time, READING)
+    output = np.full_like(time, READING) + drift * time
     output += 0.5 * pulse(time, *POSITIVE) - 0.5 * pulse(time, *NEGATIVE)
     for (start, release), pieces, next_start in zip((POSITIVE, NEGATIVE), deviations, (NEGATIVE[0], stop + 1)):
         for offset, until, fraction in pieces:
@@ -88,6 +88,30 @@ def test_output_that_stays_off_never_recovers(tmp_path, capsys):
     assert values["recovery_us"] == post.NOT_RECOVERED_US
 
 
+def test_output_moving_at_the_end_of_its_window_has_not_recovered(tmp_path, capsys):
+    # inside the 1 % band, but its last period moves by 0.38 mV
+    overload_run(tmp_path, ([], [(397.5e-6, 1, 0.008)]))
+    post.overload(tmp_path)
+    values = figures(capsys)
+    assert values["recovery_pos_us"] < 10
+    assert values["recovery_neg_us"] == post.NOT_RECOVERED_US
+
+
+def test_reading_still_moving_before_the_shocks_fails(tmp_path, capsys):
+    # 0.3 mV a period before the first shock
+    overload_run(tmp_path, ([], []), drift=30.0)
+    post.overload(tmp_path)
+    values = figures(capsys)
+    assert values["recovery_us"] == post.NOT_RECOVERED_US
+    assert values["cm_excursion_mv"] == post.NOT_MEASURED_MV
+
+
+def test_run_without_room_after_the_last_shock_fails(tmp_path):
+    overload_run(tmp_path, ([], []), stop=1100e-6)
+    with pytest.raises(MeasureError):
+        post.overload(tmp_path)
+
+
 @pytest.mark.parametrize("drop", [0.02, -0.02])
 def test_common_mode_excursion_of_either_sign(tmp_path, capsys, drop):
     overload_run(tmp_path, ([], []), common_drop=drop)
@@ -96,7 +120,7 @@ def test_common_mode_excursion_of_either_sign(tmp_path, capsys, drop):
 
 
 def test_dead_channel_fails_the_overload_bench(tmp_path, capsys):
-    time = np.arange(0, 800e-6, STEP)
+    time = np.arange(0, 1220e-6, STEP)
     flat = np.full_like(time, 0.4)
     write(tmp_path / "overload.txt", time, {
         "v(outp)": flat, "v(outn)": flat, "v(inp)": flat, "v(inn)": flat,
@@ -226,3 +250,53 @@ def test_missing_startup_run_fails(tmp_path, monkeypatch):
 
 def test_unknown_command_is_refused():
     assert post.main(["nothing"]) == 2
+
+
+def ripple_runs(folder, carrier_shift=0.0, edge_shift=0.0, slow_amplitude=0.0):
+    """Three ripple runs: a steady reading, then a shift or a 1 kHz sine from 300 us."""
+    for name, stop in (("carrier", 600e-6), ("edges", 600e-6), ("slow", 1300e-6)):
+        time = np.arange(0, stop + STEP / 2, STEP)
+        output = np.full_like(time, READING)
+        after = time > post.RIPPLE_START
+        if name == "carrier":
+            output[after] += carrier_shift
+        elif name == "edges":
+            output[after] += edge_shift
+        else:
+            output[after] += slow_amplitude * np.sin(2 * np.pi * 1e3 * (time[after] - post.RIPPLE_START))
+        write(folder / f"psrr_{name}.txt", time, {
+            "v(outp)": 0.4 + output / 2, "v(outn)": 0.4 - output / 2, "v(vdd)": np.full_like(time, 1.2)})
+
+
+@pytest.mark.parametrize("shifts", [(20e-6, -50e-6), (-50e-6, 20e-6)])
+def test_ripple_shifts_referred_to_the_input(tmp_path, capsys, shifts):
+    # 48 mV at 25 fF is 1.92 mV/fF, so 20 uV is 10.42 aF, 1.042 aF per mV of ripple
+    ripple_runs(tmp_path, *shifts, slow_amplitude=96e-6)
+    post.psrr(tmp_path)
+    values = figures(capsys)
+    assert values["carrier_af_per_mv"] == pytest.approx(shifts[0] / 1.92e-3 / 10 * 1e3, rel=1e-3)
+    assert values["edges_af_per_mv"] == pytest.approx(shifts[1] / 1.92e-3 / 10 * 1e3, rel=1e-3)
+    assert values["slow_amplitude_uv"] == pytest.approx(96.0, rel=5e-3)
+    assert values["slow_af_per_mv"] == pytest.approx(5.0, rel=5e-3)
+
+
+def test_ripple_run_still_moving_fails(tmp_path):
+    ripple_runs(tmp_path)
+    text = (tmp_path / "psrr_carrier.txt").read_text().splitlines()
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        time = float(row[0])
+        if time > 580e-6:
+            drift = (time - 580e-6) * 30.0
+            row[1] = f"{float(row[1]) + drift / 2:.12e}"
+            row[2] = f"{float(row[2]) - drift / 2:.12e}"
+    (tmp_path / "psrr_carrier.txt").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(MeasureError):
+        post.psrr(tmp_path)
+
+
+def test_missing_ripple_run_fails(tmp_path):
+    ripple_runs(tmp_path)
+    (tmp_path / "psrr_slow.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.psrr(tmp_path)

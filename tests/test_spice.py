@@ -139,3 +139,30 @@ def test_steps_hold_until_the_edge():
     spice._step(points, 100e-6, 1.0)
     spice._step(points, 200e-6, 1.0)
     assert points == [(0.0, 0.0), (100e-6, 0.0), (100e-6 + spice.EDGE, 1.0)]
+
+
+def test_spice_run_passes_stepping_warnings_and_fails_on_aborts(tmp_path, monkeypatch):
+    class Result:
+        returncode = 0
+        stderr = ""
+
+    def fake(text):
+        def run(*args, **kwargs):
+            result = Result()
+            result.stdout = text
+            return result
+        return run
+
+    deck = tmp_path / "ramp.sp"
+    deck.write_text("* deck\n")
+    monkeypatch.setattr(spice.subprocess, "run", fake(
+        "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+        "Note: Transient op finished successfully\n"))
+    assert "successfully" in spice.run_spice(deck, tmp_path)
+    for text in ("doAnalyses: TRAN:  Timestep too small; time = 1e-05\n",
+                 "tran simulation(s) aborted\n",
+                 "x.vvp: Unable to open input file.\n",
+                 "Message: Warning: mismatched XSPICE/co-simulator input counts: 5/0.\n"):
+        monkeypatch.setattr(spice.subprocess, "run", fake(text))
+        with pytest.raises(spice.SpiceError):
+            spice.run_spice(deck, tmp_path)
