@@ -5,8 +5,8 @@ vdda vdda 0 {vdd}
 vddi vddi 0 {vdd}
 vddb vddb 0 {vdd}
 vcm vcm 0 {vcm}
-ibia vddi iba dc 1u
-ibib vddb ibb dc 1u
+ibia vddi iba dc 1.5u
+ibib vddb ibb dc 1.5u
 
 * OTA in the charge amplifier loop
 x1 vdda 0 ina inb oa_p oa_n vcm iba naicap_ota
@@ -18,6 +18,10 @@ vtp lp oa_p dc 0 ac 0
 vtn ln oa_n dc 0 ac 0
 itp 0 lp dc 0 ac 0
 itn 0 ln dc 0 ac 0
+
+* common-mode probes across the link between the CMFB diode and the MPC gates
+vcmy x1.cmy_diode x1.cmy dc 0 ac 0
+icmy 0 x1.cmy dc 0 ac 0
 
 * demodulator, low-pass input and wiring
 clp lp 0 0.3p
@@ -107,21 +111,26 @@ let beta = mag(tdm[120])/aol_1m
 echo "gbw_mhz = $&gbw"
 echo "beta = $&beta"
 
-* drive VCM for the common-mode loop gain
-* The CMFB senses the OTA pins themselves, so a probe outside the cell cannot open its loop.
-* With symmetric sense pairs the loop gain is T = H/(1 - H). A probe inside a copy of the cell reads 2 to 4 degrees more.
-alter vcm acmag = 1
+* break the common-mode loop at the CMFB control node
+alter vcmy acmag = 1
 ac dec 40 1k 1g
-alter vcm acmag = 0
-let hcm = (v(oa_p) + v(oa_n))/2
-let tcm = hcm/(1 - hcm)
+set cvrun = $curplot
+let tcv = -v(x1.cmy_diode)/v(x1.cmy)
+alter vcmy acmag = 0
+alter icmy acmag = 1
+ac dec 40 1k 1g
+alter icmy acmag = 0
+let tci = -i(vcmy)/(1 + i(vcmy))
+let tcm = ({$cvrun}.tcv*tci - 1)/({$cvrun}.tcv + tci + 2)
 let tcm_db = db(tcm)
 let tcm_ph = 180/pi*cph(tcm)
 meas ac fcm_hz when tcm_db=0 fall=1
 meas ac ph_fcm find tcm_ph at=fcm_hz
 let pm_cm = 180 + ph_fcm
 let fcm_mhz = fcm_hz/1e6
+let tcm_lf_db = tcm_db[0]
 echo "fcm_mhz = $&fcm_mhz"
+echo "loop_gain_cm_db = $&tcm_lf_db"
 echo "pm_cm_deg = $&pm_cm"
 
 * find the closed-loop bandwidth from the sensor sources
@@ -169,6 +178,21 @@ let a0_db = db(a0)
 let a0w_db = db(a0w)
 echo "a0_db = $&a0_db"
 echo "a0_wide_db = $&a0w_db"
+
+* read the gain at the ends of the channel's output range
+* After a reset each output swings from 0.63 V to 0.87 V, so one end of the
+* differential sweep puts OUTP at 0.87 V and OUTN at 0.63 V.
+meas dc gain_top find gain when vod2=0.24
+meas dc gain_bottom find gain when vod2=-0.24
+let a0_top_db = db(gain_top)
+let a0_bottom_db = db(gain_bottom)
+let a0_ends_db = a0_top_db
+if a0_bottom_db < a0_top_db
+  let a0_ends_db = a0_bottom_db
+end
+echo "a0_top_db = $&a0_top_db"
+echo "a0_bottom_db = $&a0_bottom_db"
+echo "a0_ends_db = $&a0_ends_db"
 
 * read the input-referred noise at 100 kHz
 * The noise analysis needs every vector saved.

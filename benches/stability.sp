@@ -1,6 +1,8 @@
 naicap charge amplifier loop stability
 * The charge amplifier of naicap_ca is rebuilt here with the probes between the
 * OTA outputs and the rest of the loop; the low-pass and the chopper load it.
+* The common-mode loop is opened inside the OTA, between the CMFB diode
+* (cmy_diode) and the MPCP and MPCN gates (CMY), across the 14 ohm link there.
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 1u
@@ -41,6 +43,10 @@ cwinp inp 0 10f
 cwinn inn 0 10f
 cwoutp outp 0 25f
 cwoutn outn 0 25f
+
+* common-mode loop probes at the CMFB control node
+vcmy xota.cmy_diode xota.cmy dc 0 ac 0
+icmy 0 xota.cmy dc 0 ac 0
 
 * chopper and low-pass as the load
 xdem outp outn dmp dmn phi1 phi2 vdd 0 naicap_demod
@@ -130,15 +136,16 @@ repeat 2
   echo "loop_gain_db = $&a0d"
   echo "unity_gain_mhz = $&fum"
 
-  * common-mode loop: the CMFB senses the OTA outputs inside the cell, so
-  * the probes cannot open it; VCM is driven instead, and with the reference
-  * and the sense at one comparator the loop gain is H / (1 - H)
+  * common-mode loop: voltage injection, then current injection
+  * A probe across the link drives the MPCP and MPCN gates, and VCM and the
+  * carrier stay quiet, because VCM also feeds the folding bias replica and
+  * couples to the outputs through the drawn array.
   alter iip acmag=0
   alter iin acmag=0
-  alter vvcm acmag=1
+  alter vcmy acmag=1
   ac dec 20 1k 1g
-  let hcm = (v(ap) + v(an)) / (2 * v(vcm))
-  set cplot = $curplot
+  let tvc = -v(xota.cmy_diode) / v(xota.cmy)
+  set cvplot = $curplot
   setplot previous
   let opin = ((v(inp) + v(inn)) / 2 - v(vcm)) * 1e3
   let opout = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
@@ -147,8 +154,23 @@ repeat 2
   if abs(opin) > 50 | abs(opout) > 50
     set wrong = 1
   end
-  setplot $cplot
-  let tc = hcm / (1 - hcm)
+  setplot $cvplot
+  alter vcmy acmag=0
+  alter icmy acmag=1
+  ac dec 20 1k 1g
+  let tic = -i(vcmy) / (1 + i(vcmy))
+  set ciplot = $curplot
+  setplot previous
+  let opin = ((v(inp) + v(inn)) / 2 - v(vcm)) * 1e3
+  let opout = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
+  echo "op_in_cm_mv = $&opin"
+  echo "op_out_cm_mv = $&opout"
+  if abs(opin) > 50 | abs(opout) > 50
+    set wrong = 1
+  end
+  setplot $ciplot
+  alter icmy acmag=0
+  let tc = ({$cvplot}.tvc * tic - 1) / ({$cvplot}.tvc + tic + 2)
   let tcdb = db(tc)
   let tcph = cph(tc) * 180 / pi
   let fuc = 0
@@ -160,6 +182,8 @@ repeat 2
   if fuc = 0
     let pmc = -180
   end
+  let a0c = tcdb[0]
+  let fumc = fuc / 1e6
   if phc100 - 360 * floor((phc100 + 180) / 360) > 0
     let pmc = -180
   end
@@ -167,8 +191,9 @@ repeat 2
     echo "stability: an ac analysis started from a point off the working one"
     let pmc = -180
   end
+  echo "loop_gain_cm_db = $&a0c"
+  echo "unity_gain_cm_mhz = $&fumc"
   echo "pm_cm_deg = $&pmc"
-  alter vvcm acmag=0
 
   * again at the largest feedback capacitor
   alter vg4 dc=$vsup

@@ -36,6 +36,9 @@ proc pin {name layer x1 y1 x2 y2} {
 # strip on VCM shields INP from INN. The unit map is read top row first: F
 # fixed, 0 to 4 the bit, D dummy. Every unit is paired with its point image
 # about the array centre, so every bit but bit 0 has its centroid there.
+# The fixed unit across from each bit 0 is unpaired. The N side's bit 0 sits at
+# the edge of its block, so that both sides' fixed units lie right of the
+# centre, at columns 8.61 (P) and 8.57 (N), and a gradient moves them alike.
 set pitch_x 3.28
 set pitch_y 3.28
 set origin_x -14.0
@@ -47,7 +50,7 @@ set unitmap {
     {F 2 4 F D 3 F F 4 F 4 2 F D 2 F F 4}
     {F 4 F F D F F 2 F F F 4 F D F F 3 F}
     {3 F F 4 D 4 F 3 F 4 F F 3 D F 4 F F}
-    {F 4 F 0 D F F 4 0 1 F 4 F D 1 3 F 4}
+    {F 4 F 0 D 0 F 4 F 1 F 4 F D 1 3 F 4}
     {4 F 3 1 D F 4 F 1 F 4 F F D F F 4 F}
     {F F 4 F D 3 F F 4 F 3 F 4 D 4 F F 3}
     {F 3 F F D F 4 F F F 2 F F D F F 4 F}

@@ -41,16 +41,16 @@ array set device {
     MCTA  {n 1    8    2  CA       IB   VSS}
     MCTB  {n 1    8    2  CB       IB   VSS}
     MC1   {n 0.5  4    1  CMX      OUTP CA}
-    MC2   {n 0.5  4    1  CMY      VCM  CA}
+    MC2   {n 0.5  4    1  cmy_diode VCM CA}
     MC3   {n 0.5  4    1  CMX      OUTN CB}
-    MC4   {n 0.5  4    1  CMY      VCM  CB}
+    MC4   {n 0.5  4    1  cmy_diode VCM CB}
     MPX   {p 10   2    2  CMX      CMX  VDD}
-    MPY   {p 10   2    2  cmy_fold CMY  VDD}
-    MPYC  {p 14   2    2  CMY      VBP2 cmy_fold}
+    MPY   {p 10   2    2  cmy_fold cmy_diode VDD}
+    MPYC  {p 14   2    2  cmy_diode VBP2 cmy_fold}
+    RCM   {r 0.5  1    1  CMY      CMY  cmy_diode}
 }
 
 # rows from the bottom: device and fingers of each unit, D for a dummy finger
-set pair {M1 M2 M2 M1 M1 M2 M2 M1}
 # Thirteen fingers a side cannot share one centroid in a single row. The second
 # half mirrors the first with the sides swapped, which leaves the two centroids
 # 0.08 finger pitches apart.
@@ -58,12 +58,12 @@ set fold {A B B A A B B A A B B A A B B A A B B A A B B A A B}
 set rows {}
 lappend rows {n {MTAIL 7 MTAIL 7}}
 lappend rows {n {MTAIL 7 MTAIL 7}}
-lappend rows {n {MNSP 2 MNSN 2 MCTA 2 MCTB 2 MNIB 2 MNBA 2 MNBB 1 MNR1 1}}
-lappend rows {n {MC1 1 MC2 1 MC4 1 MC3 1 MNKP 2 MNKN 2 M1R 3 MNR2 1}}
-set units {M1 D}
-foreach name $pair {lappend units $name 5}
-lappend units M1 D M1C 5 M2C 5
-lappend rows [list n $units]
+lappend rows {n {MNSP D MNSP 1 MNSN 1 MNSN 1 MNSP 1 MCTA 1 MCTB 1 MCTB 1 MCTA 1 MNIB 2 MNBA 2 MNBB 1 MNBB D MNR1 1}}
+lappend rows {n {MC1 D MC1 1 MC2 1 MC4 1 MC3 1 MC3 D MNKP 1 MNKN 1 MNKN 1 MNKP 1 M1R 3 MNR2 1 RCM 1}}
+
+# input pair common centroid over two rows, the second mirrored
+lappend rows {n {M1 D M1 5 M2 5 M2 5 M1 5 M1 D M1C 5}}
+lappend rows {n {M2 D M2 5 M1 5 M1 5 M2 5 M2 D M2C 5}}
 set units {MPFP D}
 foreach side $fold {lappend units [expr {$side eq "A" ? "MPFP" : "MPFN"}] 1}
 lappend units MPFP D
@@ -71,6 +71,9 @@ lappend rows [list p $units]
 lappend rows {p {MPCP 3 MPCN 3 MPKP 2 MPKN 2 MPX 2 MPY 2 MPYC 2 MPBA 2 MPBAC 2 MPR2 1 MPR1 1 MPBC 1}}
 
 set ports {VDD VSS INP INN OUTP OUTN VCM IB}
+
+# inner nets that the stability bench reaches
+set probes {CMY cmy_diode}
 
 # layout rules used below, in um
 set unit_gap 1.2
@@ -115,7 +118,7 @@ foreach row $rows {
         if {$nf eq "D"} {
             lappend list [list $type $wf $l 1 $supply $supply $supply]
         } else {
-            lappend list [list $type $wf $l $nf $drain $gate $source]
+            lappend list [list $dtype $wf $l $nf $drain $gate $source]
         }
     }
     lappend row_units $list
@@ -198,6 +201,23 @@ proc draw_unit {name type wf l nf drain gate source cx y} {
     return $stubs
 }
 
+# draw the rsil link centred at (cx, y), its ends joined on metal1 only
+proc draw_resistor {name w l top bottom cx y} {
+    set params [dict merge [sg13g2::rsil_defaults] [list w $w l $l guard 0 bar 0 vias 0 doports 0]]
+    box [snap5 $cx]um [snap5 $y]um [snap5 $cx]um [snap5 $y]um
+    puts "placing $name: rsil w=$w l=$l"
+    magic::gencell sg13g2::rsil $name {*}$params
+    select cell $name
+    set def [instance list celldef $name]
+    delete
+    getcell $def child 0 0 parent [snap5 $cx]um [snap5 $y]um
+    identify $name
+    select clear
+    set end [expr {$l / 2.0 + 0.2}]
+    return [list [list $top [list $cx] [expr {$y + $end}] up] \
+                 [list $bottom [list $cx] [expr {$y - $end}] down]]
+}
+
 # places along a strap, 0.1 um apart
 proc span {x1 x2} {
     if {$x2 < $x1} {return [list [expr {($x1 + $x2) / 2.0}]]}
@@ -233,10 +253,16 @@ for {set r 0} {$r <= $nrows} {incr r} {
     set stubs {}
     set count 0
     foreach unit [lindex $row_units $r] {
-        lassign $unit type wf l nf drain gate source
-        set width [unit_width $l $nf]
-        lappend stubs {*}[draw_unit r${r}u$count $type $wf $l $nf $drain $gate $source \
-            [expr {$x + $width / 2.0}] $yc]
+        lassign $unit kind wf l nf drain gate source
+        if {$kind eq "r"} {
+            set width 0.9
+            lappend stubs {*}[draw_resistor r${r}u$count $wf $l $drain $source \
+                [expr {$x + $width / 2.0}] $yc]
+        } else {
+            set width [unit_width $l $nf]
+            lappend stubs {*}[draw_unit r${r}u$count $kind $wf $l $nf $drain $gate $source \
+                [expr {$x + $width / 2.0}] $yc]
+        }
         set x [expr {$x + $width + $unit_gap}]
         incr count
     }
@@ -342,10 +368,14 @@ for {set k 0} {$k <= $nrows} {incr k} {
             label $net c metal3
             port make
             lappend labelled $net
+        } elseif {$net in $probes && $net ni $labelled} {
+            box values [snap5 $x1] [snap5 [expr {$ty - $wire / 2.0}]] [snap5 $x2] [snap5 [expr {$ty + $wire / 2.0}]]
+            label $net c metal3
+            lappend labelled $net
         }
     }
 }
-puts "naicap_ota: [llength $labelled] ports labelled, cell [format %.1f [expr {$xmax - $riser_x}]] x [format %.1f $ytop] um"
+puts "naicap_ota: [llength $labelled] nets labelled, cell [format %.1f [expr {$xmax - $riser_x}]] x [format %.1f $ytop] um"
 
 # write the cell
 select top cell

@@ -126,19 +126,19 @@ N 740 -90 740 -160 {}
 N 1140 -90 1140 -160 {}
 N 1140 200 1200 200 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 380 0 0 {name=M1 l=0.35u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {input pair 40/0.35 at 7 uA, weak inversion, L = 0.35 for low gate leakage} -100 470 0 0 0.15 0.15 {}
+T {input pair 40/0.35 at 10.5 uA, weak inversion, L = 0.35 for low gate leakage} -100 470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 260 0 0 {name=M1C l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {input cascodes, gates on VDD lift the pair drains to cut gate leakage} -100 30 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -440 -60 0 0 {name=MPFN l=3u w=97.5u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {folding 6.5 uA} -410 -52 0 0 0.15 0.15 {}
+T {folding 9.7 uA} -410 -52 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -60 0 0 {name=MPCN l=2u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {CMFB share 1.5 uA} -285 -100 0 0 0.15 0.15 {}
+T {CMFB share 2.2 uA} -285 -100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -440 60 0 0 {name=MPKN l=2u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS cascode 1 uA} -410 68 0 0 0.15 0.15 {}
+T {PMOS cascode 1.5 uA} -410 68 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -440 420 0 0 {name=MNKN l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NMOS cascode 1 uA} -410 428 0 0 0.15 0.15 {}
+T {NMOS cascode 1.5 uA} -410 428 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -440 560 0 0 {name=MNSN l=8u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink 1 uA, L = 8 for low noise} -410 568 0 0 0.15 0.15 {}
+T {sink 1.5 uA, L = 8 for low noise} -410 568 0 0 0.15 0.15 {}
 C {lab_wire.sym} -140 320 0 0 {name=l1 sig_type=std_logic lab=DN}
 C {lab_pin.sym} -180 260 0 0 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} -280 0 0 0 {name=l3 sig_type=std_logic lab=FN}
@@ -158,15 +158,15 @@ C {lab_pin.sym} -420 60 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 380 0 1 {name=M2 l=0.35u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 260 0 1 {name=M2C l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 -60 0 1 {name=MPFP l=3u w=97.5u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {folding 6.5 uA} 410 -52 0 1 0.15 0.15 {}
+T {folding 9.7 uA} 410 -52 0 1 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 1 {name=MPCP l=2u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {CMFB share 1.5 uA} 285 -100 0 1 0.15 0.15 {}
+T {CMFB share 2.2 uA} 285 -100 0 1 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 60 0 1 {name=MPKP l=2u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {PMOS cascode 1 uA} 410 68 0 1 0.15 0.15 {}
+T {PMOS cascode 1.5 uA} 410 68 0 1 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 420 0 1 {name=MNKP l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NMOS cascode 1 uA} 410 428 0 1 0.15 0.15 {}
+T {NMOS cascode 1.5 uA} 410 428 0 1 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 560 0 1 {name=MNSP l=8u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink 1 uA, L = 8 for low noise} 410 568 0 1 0.15 0.15 {}
+T {sink 1.5 uA, L = 8 for low noise} 410 568 0 1 0.15 0.15 {}
 C {lab_wire.sym} 140 320 0 1 {name=l17 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 180 260 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 280 0 0 1 {name=l19 sig_type=std_logic lab=FP}
@@ -185,18 +185,18 @@ C {lab_pin.sym} 280 -60 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 60 0 0 {name=l32 sig_type=std_logic lab=VDD}
 T {folding sources in weak inversion for headroom, L = 3 for flicker} -100 -120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 520 0 0 {name=MTAIL l=8u w=14u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {tail 14 uA, 14 copies of the sink} 10 528 0 0 0.15 0.15 {}
+T {tail 21 uA, 14 copies of the sink} 10 528 0 0 0.15 0.15 {}
 C {lab_wire.sym} 0 440 0 0 {name=l33 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -40 520 0 0 {name=l34 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 0 520 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 -60 0 0 {name=MPBA l=3u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {replica of the folding source at 1 uA} -670 -52 0 0 0.15 0.15 {}
+T {replica of the folding source at 1.5 uA} -670 -52 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -700 60 0 0 {name=MPBAC l=2u w=14u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {replica cascode, gives MPBA the Vds of MPF} -670 68 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 260 0 0 {name=M1R l=0.35u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {input replica at 1 uA} -670 268 0 0 0.15 0.15 {}
+T {input replica at 1.5 uA} -670 268 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -700 560 0 0 {name=MNBA l=8u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {folding bias sink 1 uA} -670 568 0 0 0.15 0.15 {}
+T {folding bias sink 1.5 uA} -670 568 0 0 0.15 0.15 {}
 C {lab_wire.sym} -680 0 0 1 {name=l36 sig_type=std_logic lab=rep_fold}
 C {lab_wire.sym} -680 410 0 1 {name=l37 sig_type=std_logic lab=rep_tail}
 C {lab_pin.sym} -720 -60 0 0 {name=l38 sig_type=std_logic lab=VBP1}
@@ -211,14 +211,14 @@ T {triode, sets the folding source Vds near 5 Vt} -1010 -118 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -850 60 0 0 {name=MPR2 l=2u w=7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {replica of the MPK density} -1010 2 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -850 560 0 0 {name=MNBB l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink 0.5 uA} -900 600 0 0 0.15 0.15 {}
+T {sink 0.75 uA} -900 600 0 0 0.15 0.15 {}
 C {lab_wire.sym} -830 0 0 1 {name=l45 sig_type=std_logic lab=rep_casc}
 C {lab_wire.sym} -830 300 0 1 {name=l46 sig_type=std_logic lab=VBP2}
 C {lab_pin.sym} -830 -60 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -830 60 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -830 560 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1150 -60 0 0 {name=MPBC l=3u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {source 0.5 uA} -1120 -52 0 0 0.15 0.15 {}
+T {source 0.75 uA} -1120 -52 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1150 420 0 0 {name=MNR2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {replica of the MNK density} -1120 428 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1150 560 0 0 {name=MNR1 l=10u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -238,7 +238,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 880 380 0 1 {name=MC2 l=4u w=0.5u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 380 0 0 {name=MC3 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 380 0 1 {name=MC4 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 520 0 0 {name=MCTA l=8u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {CMFB tails 1 uA} 810 600 0 0 0.15 0.15 {}
+T {CMFB tails 1.5 uA, sense pairs 0.73 uA a side} 810 600 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 520 0 0 {name=MCTB l=8u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -60 0 0 {name=MPX l=2u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {balances the sense drains} 750 -52 0 0 0.15 0.15 {}
@@ -257,7 +257,10 @@ C {lab_pin.sym} 1180 380 0 1 {name=l64 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 760 520 0 0 {name=l65 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1040 520 0 0 {name=l66 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1100 60 0 0 {name=l67 sig_type=std_logic lab=VBP2}
-C {lab_pin.sym} 1200 200 0 1 {name=l68 sig_type=std_logic lab=CMY}
+C {sg13g2_pr/rsil.sym} 1230 200 1 0 {name=RCM w=0.5e-6 l=1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {14 ohm link, where the stability bench breaks the CM loop} 1180 240 0 0 0.15 0.15 {}
+C {lab_wire.sym} 1170 200 0 0 {name=l78 sig_type=std_logic lab=cmy_diode}
+C {lab_pin.sym} 1260 200 0 1 {name=l68 sig_type=std_logic lab=CMY}
 C {lab_pin.sym} 740 380 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860 380 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 380 0 1 {name=l71 sig_type=std_logic lab=VSS}
@@ -267,4 +270,4 @@ C {lab_pin.sym} 1080 520 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 -60 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1140 -60 0 1 {name=l76 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1140 60 0 1 {name=l77 sig_type=std_logic lab=VDD}
-T {currents are given for 1 uA into IB; in the channel naicap_bias gives it 1.5 uA} -1060 640 0 0 0.15 0.15 {}
+T {currents at tt, 1.2 V, 27 C with the 1.5 uA that naicap_bias gives IB; 31 uA in all} -1060 640 0 0 0.15 0.15 {}
