@@ -61,6 +61,7 @@ clon on2 0 0.444p
 .control
 set num_threads=1
 save v(oa_p) v(oa_n) v(lp) v(iba) i(vtp) i(vgp) i(vgn) i(vdda) i(vddi) v(op2) v(on2)
+save v(x1.cmy_diode) v(x1.cmy) i(vcmy)
 
 * measure output common mode, IB pin and gate currents
 op
@@ -180,10 +181,11 @@ echo "a0_db = $&a0_db"
 echo "a0_wide_db = $&a0w_db"
 
 * read the gain at the ends of the channel's output range
-* After a reset each output swings from 0.63 V to 0.87 V, so one end of the
-* differential sweep puts OUTP at 0.87 V and OUTN at 0.63 V.
-meas dc gain_top find gain when vod2=0.24
-meas dc gain_bottom find gain when vod2=-0.24
+* The linearity bench at slow_cold sees the outputs between 0.65 V and 0.83 V.
+* OUTN mirrors OUTP about VCM here, so the bottom reading has OUTN near 0.85 V.
+let outp2 = v(op2)
+meas dc gain_top find gain when outp2=0.83
+meas dc gain_bottom find gain when outp2=0.65
 let a0_top_db = db(gain_top)
 let a0_bottom_db = db(gain_bottom)
 let a0_ends_db = a0_top_db

@@ -336,8 +336,12 @@ for {set k 0} {$k <= $nrows} {incr k} {
 }
 
 # join each net's channels with a metal4 riser left of the rows
+# The input risers come first, with VSS beside them, so that no output riser
+# runs along an input; one beside INP added 1.3 fF of feedback to one side.
 set riser_x -1.2
-foreach net [lsort -unique [concat {*}[lmap k [lsort -integer [array names channel_nets]] {set channel_nets($k)}]]] {
+set all_nets [lsort -unique [concat {*}[lmap k [lsort -integer [array names channel_nets]] {set channel_nets($k)}]]]
+set first {INP INN VSS}
+foreach net [concat $first [lmap net $all_nets {expr {$net in $first ? [continue] : $net}}]] {
     set found {}
     for {set k 0} {$k <= $nrows} {incr k} {
         if {[info exists track_y($k,$net)]} {lappend found $k}
