@@ -258,7 +258,7 @@ C {lab_pin.sym} 760 520 0 0 {name=l65 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1040 520 0 0 {name=l66 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1100 60 0 0 {name=l67 sig_type=std_logic lab=VBP2}
 C {sg13g2_pr/rsil.sym} 1230 200 1 0 {name=RCM w=0.5e-6 l=1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-T {14 ohm link, where the stability bench breaks the CM loop} 1180 240 0 0 0.15 0.15 {}
+T {14 ohm link, where the stability bench breaks the CM loop} 1160 150 0 0 0.15 0.15 {}
 C {lab_wire.sym} 1170 200 0 0 {name=l78 sig_type=std_logic lab=cmy_diode}
 C {lab_pin.sym} 1260 200 0 1 {name=l68 sig_type=std_logic lab=CMY}
 C {lab_pin.sym} 740 380 0 1 {name=l69 sig_type=std_logic lab=VSS}
