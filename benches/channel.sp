@@ -34,7 +34,7 @@ vn ctln 0 pwl(0 0 370u 0 370.01u 1 980u 1 980.01u 0)
 * for the whole circuit once it holds XSPICE devices, which nearly tripled
 * the CPU time of the channel run and moved its sensitivity by 0.05 %.
 set xtrtol=7
-tran 200n 1230u
+tran 200n 1230u 0 1u
 
 * state limits of a working channel: the datasheet's output common mode
 * and the OTA's linear output range

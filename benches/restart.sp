@@ -4,6 +4,8 @@ naicap starts with the reset never asserted, from a ramp and from a displaced dc
 .include benches/naicap_tb.spice
 .include benches/drive_sources.spice
 .option method=gear reltol=1e-4 chgtol=1e-12
+* chgtol 1e-12 halves the CPU. At reltol 1e-3 the start without reset read
+* 0.95 % at slow_cold against 0.11 % at 1e-4, so 1e-4 stays.
 
 * Take the full supply from the point's parameter. An op at t = 0, where
 * the ramp holds VDD at 0 V, does not solve at slow_cold.

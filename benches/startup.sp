@@ -5,6 +5,8 @@ naicap start-up with naicap_ctrl, from a reset and with RSTN released early
 .include benches/drive_ctrl.spice
 .include build/flow/naicap_ctrl.spice
 .option method=gear reltol=1e-4 chgtol=1e-12
+* chgtol 1e-12 halves the CPU. At reltol 1e-3 the early start stopped
+* with "timestep too small" in the low-pass isolation diode at slow_cold.
 
 * One start a run, chosen by startrun: the co-simulated logic runs once in
 * an ngspice session, so the start-up bench runs this deck three times.

@@ -23,7 +23,9 @@ meas tran vavg avg v(vdd) from=80u to=120u
 let idd = -iavg * 1e6
 let pwr = idd * vavg
 
-* a current drawn in another state than the working one says nothing
+* a current drawn in another state than the working one says nothing: the
+* output common mode within the datasheet's range, the OTA outputs within
+* their linear range
 let cmo = (v(outp) + v(outn)) / 2
 let sum = (v(inp) + v(inn)) / 2 - v(x1.vcm)
 meas tran cmoend avg cmo from=110u to=120u
@@ -39,13 +41,13 @@ if rstend > vavg / 2
   let idd = 1e3
   let pwr = 1e3
 end
-if cmoend < 0.2 | cmoend > 0.7 | abs(summing) > 50
+if cmoend < 0.37 | cmoend > 0.47 | abs(summing) > 50
   echo "supply: channel off its working point (output level $&cmoend V, summing nodes $&summing mV from VCM)"
   let idd = 1e3
   let pwr = 1e3
 end
-if otalo < 0.1 | otalo2 < 0.1 | otahi > vavg - 0.1 | otahi2 > vavg - 0.1
-  echo "supply: an OTA output comes within 0.1 V of a rail"
+if otalo < 0.63 | otalo2 < 0.63 | otahi > 0.87 | otahi2 > 0.87
+  echo "supply: an OTA output leaves its linear range of 0.63 to 0.87 V"
   let idd = 1e3
   let pwr = 1e3
 end

@@ -148,8 +148,10 @@ def isolbox(parameters, what):
                                 count(parameters, "m", what, 1))
 
 
+# rsil (the OTA's common-mode link) is drawn like rhigh, a stripe with a
+# contact head at each end
 DEVICES = {"sg13_lv_nmos": nmos, "sg13_lv_pmos": pmos, "cap_cmim": cmim, "rhigh": rhigh,
-           "isolbox": isolbox}
+           "rsil": rhigh, "isolbox": isolbox}
 KINDS = ("MOS", "capacitor", "resistor", "well")
 
 

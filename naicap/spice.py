@@ -24,16 +24,17 @@ RESET_TIME = 4 * PERIOD
 EDGE = 10e-9
 WINDOW = PERIOD
 TSTOP = 20e-3
-TMAX = 400e-9
+TMAX = 1e-6
 TIMEOUT = 1800
 
 PROBES = ["v(outp)", "v(outn)", "v(x1.xdut.cap)", "v(x1.xdut.can)",
           "v(inp)", "v(inn)", "v(x1.vcm)", "v(vdd)"]
 CODE_SOURCES = ["g4", "g3", "g2", "g1", "g0", "os", "o3", "o2", "o1", "o0"]
 
-# state limits of a working channel
-OUTPUT_CM = (0.2, 0.7)
-RAIL_MARGIN = 0.1
+# state limits of a working channel: the datasheet's output common mode
+# and the OTA's linear output range
+OUTPUT_CM = (0.37, 0.47)
+OTA_RANGE = (0.63, 0.87)
 SUMMING_CM = 0.05
 
 
@@ -200,9 +201,9 @@ def check_state(reading):
     if not OUTPUT_CM[0] <= reading.output_cm <= OUTPUT_CM[1]:
         problems.append(f"output common mode {reading.output_cm:.3f} V outside "
                         f"{OUTPUT_CM[0]}..{OUTPUT_CM[1]} V")
-    if reading.ota_low < RAIL_MARGIN or reading.ota_high > reading.supply - RAIL_MARGIN:
+    if reading.ota_low < OTA_RANGE[0] or reading.ota_high > OTA_RANGE[1]:
         problems.append(f"OTA outputs reach {reading.ota_low:.3f}..{reading.ota_high:.3f} V, "
-                        f"within {RAIL_MARGIN} V of a rail")
+                        f"outside {OTA_RANGE[0]}..{OTA_RANGE[1]} V")
     if abs(reading.summing_cm_error) > SUMMING_CM:
         problems.append(f"summing nodes {reading.summing_cm_error * 1e3:+.1f} mV from VCM")
     return problems
@@ -259,9 +260,10 @@ class Session:
         return self.segments[self.read - 1].stop if self.read else 0.0
 
     def deck(self):
-        # chgtol 1e-12 ends the rejected timepoints at the carrier edges and
-        # halves the CPU of a run; against reltol 1e-4 the channel's
-        # sensitivity moved by less than 0.01 % (benches/channel.sp at tt)
+        # chgtol 1e-12 ends the rejected timepoints at the carrier edges, and
+        # with steps of up to TMAX a trim point takes half the CPU. Against
+        # reltol 1e-4 with 200 ns steps, a trim point at tt read 0.09 % high,
+        # and 0.07 % with the old chgtol and 200 ns.
         lines = [
             f"naicap channel session {self.name}",
             f".include {self.header}",
