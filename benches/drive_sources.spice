@@ -2,7 +2,7 @@
 
 .subckt naicap_drive VDD PHI1 G4 G3 G2 G1 G0 OS O3 O2 O1 O0 RST
 + params: g4=0 g3=1 g2=1 g1=1 g0=1 os=0 o3=0 o2=0 o1=0 o0=0
-+ trst=20u rsthi=1 trstn=2u tframe=3u
++ trst=20u rsthi=1 trstn=2u tframe=3u tread=0
 
 * reset from the start (rsthi=1), released after trst; piecewise linear
 * so that a bench can move its edges with alter

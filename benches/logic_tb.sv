@@ -10,9 +10,12 @@ module naicap_logic_tb;
     localparam realtime PHI1_RISE_NS = 1005.0;
     localparam realtime PHI1_HIGH_NS = 3940.0;
 
-    // serial port at its fastest, SCLK = 10 MHz
+    // serial port at its fastest, SCLK = 10 MHz; a write takes CSN high for
+    // a clock, then 11 clocks and half a clock of CSN low on either side
     localparam realtime SCLK_NS = 100.0;
-    localparam realtime FRAME_NS = 11 * SCLK_NS;
+    localparam realtime FRAME_NS = 13 * SCLK_NS;
+    localparam int WRITE_BITS = 11;
+    localparam int READ_BITS = 12;
 
     localparam int SYNC_EDGES = 2;
     localparam int RESET_PERIODS = 4;
@@ -31,6 +34,7 @@ module naicap_logic_tb;
     logic OSIGN;
     logic [3:0] OFS;
     logic RST;
+    logic SDO;
     real imbalance_ff;
     real out_v;
     bit phase_run;
@@ -43,6 +47,12 @@ module naicap_logic_tb;
     realtime edge_time;
     int rst_falls;
     int rst_fall_edge;
+    int rst_rises;
+
+    // The wrap cases shift faster than the interface allows, to fit more
+    // than 32 writes between two PHI1 edges.
+    realtime sclk_ns = SCLK_NS;
+    bit sdo_may_hold;
 
     naicap_ctrl dut (.*);
 
@@ -103,21 +113,24 @@ module naicap_logic_tb;
         end
     end
 
-    // record RST releases
+    // record RST releases and restarts
     always @(negedge RST) begin
         rst_falls++;
         rst_fall_edge = edges;
     end
 
+    always @(posedge RST)
+        rst_rises++;
+
     // count unknown outputs after the first RSTN assertion
     // Icarus 13 gives $isunknown of a concatenation as 1 with every bit known,
     // so the test takes the reduction XOR, which is X with any bit X or Z.
-    always @(GAIN, OSIGN, OFS, RST, reset_seen, posedge PHI1) begin
+    always @(GAIN, OSIGN, OFS, RST, SDO, reset_seen, posedge PHI1, negedge SCLK) begin
         #0.001;
-        if (reset_seen && (^{GAIN, OSIGN, OFS, RST}) === 1'bx) begin
+        if (reset_seen && (^{GAIN, OSIGN, OFS, RST, SDO}) === 1'bx) begin
             unknown_outputs++;
-            $display("UNKNOWN at %0.3f us: GAIN=%b OSIGN=%b OFS=%b RST=%b",
-                     $realtime / 1000.0, GAIN, OSIGN, OFS, RST);
+            $display("UNKNOWN at %0.3f us: GAIN=%b OSIGN=%b OFS=%b RST=%b SDO=%b",
+                     $realtime / 1000.0, GAIN, OSIGN, OFS, RST, SDO);
         end
     end
 
@@ -136,20 +149,58 @@ module naicap_logic_tb;
         #(offset_ns);
     endtask
 
-    // shift one frame in, MSB first, and latch it
-    task automatic send_frame(logic [9:0] frame, output int latch_edge);
+    // shift a frame of length bits, MSB first, sampling SDO ahead of each
+    // SCLK rising edge as the host would
+    task automatic shift_frame(logic [15:0] bits, int length, output logic [15:0] sampled);
+        sampled = '0;
+        if (!sdo_may_hold && SDO !== 1'b0)
+            fail("SDO not low between frames");
+        sdo_may_hold = 1'b0;
+        #(sclk_ns);
         CSN = 1'b0;
-        #(SCLK_NS / 2);
-        for (int i = 9; i >= 0; i--) begin
-            SDI = frame[i];
-            #(SCLK_NS / 2);
+        #(sclk_ns / 2);
+        for (int i = length - 1; i >= 0; i--) begin
+            SDI = bits[i];
+            #(sclk_ns / 2);
+            sampled = {sampled[14:0], SDO};
             SCLK = 1'b1;
-            #(SCLK_NS / 2);
+            #(sclk_ns / 2);
             SCLK = 1'b0;
         end
-        #(SCLK_NS / 2);
+        #(sclk_ns / 2);
         CSN = 1'b1;
+        SDI = 1'b0;
+    endtask
+
+    // write: a 1, then the ten code bits
+    task automatic send_frame(logic [9:0] frame, output int latch_edge);
+        logic [15:0] sampled;
+        shift_frame({6'd0, 1'b1, frame}, WRITE_BITS, sampled);
         latch_edge = edges;
+    endtask
+
+    // read: a 0, then eleven clocks for the codes and the refusal flag
+    task automatic read_frame(output logic [9:0] codes_read, output logic flag_read);
+        logic [15:0] sampled;
+        shift_frame(16'd0, READ_BITS, sampled);
+        {codes_read, flag_read} = sampled[10:0];
+    endtask
+
+    task automatic check_read(logic [9:0] frame, logic flag, string when);
+        logic [9:0] codes_read;
+        logic flag_read;
+        read_frame(codes_read, flag_read);
+        if (codes_read !== frame || flag_read !== flag)
+            fail($sformatf("%s: read %s flag %b, expected %s flag %b", when, describe(codes_read),
+                           flag_read, describe(frame), flag));
+    endtask
+
+    // no copy and no RST restart for as long as a copy and its RST would take
+    task automatic expect_quiet(logic [9:0] frame, int rises_before, string when);
+        wait_edge(edges + SYNC_EDGES + RESET_PERIODS + 2);
+        check_codes(frame, when);
+        if (rst_rises != rises_before || RST !== 1'b0)
+            fail($sformatf("%s: RST restarted %0d times, now %b", when, rst_rises - rises_before, RST));
     endtask
 
     task automatic check_codes(logic [9:0] frame, string when);
@@ -196,8 +247,11 @@ module naicap_logic_tb;
         int latch_edge;
         int falls_before;
         int start_edge;
+        int rises_before;
         logic [9:0] frame;
         logic [9:0] last;
+        logic [9:0] in_use;
+        logic [15:0] sampled;
 
         RSTN = 1'bx;
         SCLK = 1'b0;
@@ -227,6 +281,7 @@ module naicap_logic_tb;
             fail($sformatf("RST released %0d times, last at edge %0d, expected once at edge %0d",
                            rst_falls, rst_fall_edge, start_edge + SYNC_EDGES + RESET_PERIODS));
         check_codes(MID_FRAME, "after start-up");
+        check_read(MID_FRAME, 1'b0, "read after start-up");
         check_reading(MID_FRAME);
 
         // R5: two frames 6 us apart within one PHI1 period, then across an edge
@@ -324,6 +379,157 @@ module naicap_logic_tb;
         end
         check_reading(frame);
 
+        // a rewrite of the codes in use restarts RST, through every step of
+        // the count
+        $display("the codes in use written 32 times");
+        for (int i = 0; i < 32; i++) begin
+            falls_before = rst_falls;
+            after_edge(1000 + 500 * (i % 4));
+            send_frame(frame, latch_edge);
+            expect_applied(frame, latch_edge, falls_before);
+        end
+
+        // read before and after the copy: the codes in use, not the frame
+        $display("F6: read after a write");
+        falls_before = rst_falls;
+        in_use = codes();
+        after_edge(500);
+        last = {5'd11, 1'b1, 4'd13};
+        send_frame(last, latch_edge);
+        check_read(in_use, 1'b0, "read ahead of the copy");
+        expect_applied(last, latch_edge, falls_before);
+        check_read(last, 1'b0, "read after the copy");
+
+        // a read changes nothing and restarts no RST
+        $display("F6: read changes nothing");
+        rises_before = rst_rises;
+        after_edge(2000);
+        check_read(last, 1'b0, "second read");
+        expect_quiet(last, rises_before, "after a read");
+
+        // writes of the wrong length and a CSN pulse without SCLK are refused
+        $display("F6: writes of 9, 10 and 12 bits and a CSN pulse without SCLK");
+        for (int length = 9; length <= 13; length++) begin
+            if (length == WRITE_BITS)
+                continue;
+            rises_before = rst_rises;
+            after_edge(1500);
+            if (length < 13)
+                shift_frame(16'hffff, length, sampled);
+            else begin
+                #(SCLK_NS);
+                CSN = 1'b0;
+                #(SCLK_NS);
+                CSN = 1'b1;
+            end
+            expect_quiet(last, rises_before, $sformatf("refused frame of %0d bits", length < 13 ? length : 0));
+            check_read(last, 1'b1, $sformatf("read after a frame of %0d bits", length < 13 ? length : 0));
+            check_read(last, 1'b0, "second read after a refused frame");
+        end
+
+        // a refused write still sets the flag after a good write, and a read
+        // cut short leaves it set
+        $display("F6: flag kept by a later write and by a read cut short");
+        after_edge(1500);
+        shift_frame(16'h0355, 10, sampled);
+        falls_before = rst_falls;
+        last = {5'd20, 1'b0, 4'd7};
+        send_frame(last, latch_edge);
+        expect_applied(last, latch_edge, falls_before);
+        rises_before = rst_rises;
+        shift_frame(16'd0, 6, sampled);
+        sdo_may_hold = 1'b1;
+        if (sampled[4:0] !== last[9:5])
+            fail($sformatf("read cut short gave GAIN=%0d, expected %0d", sampled[4:0], last[9:5]));
+        expect_quiet(last, rises_before, "after a read cut short");
+        check_read(last, 1'b1, "read after a read cut short");
+        check_read(last, 1'b0, "read after the flag was read");
+
+        // SCLK edges while CSN is high, as on a shared bus, are ignored: SDO
+        // holds the bit that a read cut short left on it
+        $display("F6: SCLK edges with CSN high after a read cut short");
+        rises_before = rst_rises;
+        after_edge(1500);
+        shift_frame(16'd0, 3, sampled);
+        sdo_may_hold = 1'b1;
+        begin
+            logic held;
+            held = SDO;
+            SDI = 1'b1;
+            for (int i = 0; i < 7; i++) begin
+                #(SCLK_NS / 2) SCLK = 1'b1;
+                #(SCLK_NS / 2) SCLK = 1'b0;
+                #1;
+                if (SDO !== held)
+                    fail("SDO moved by SCLK with CSN high");
+            end
+            SDI = 1'b0;
+        end
+        expect_quiet(last, rises_before, "after SCLK edges with CSN high");
+        falls_before = rst_falls;
+        after_edge(1500);
+        last = {5'd7, 1'b1, 4'd2};
+        send_frame(last, latch_edge);
+        expect_applied(last, latch_edge, falls_before);
+        check_read(last, 1'b0, "read after SCLK edges with CSN high");
+
+        // more than 32 writes between two PHI1 edges: exactly 32 returns the
+        // Gray count to where it was, 33 steps it once
+        sclk_ns = 20.0;
+        for (int writes = 32; writes <= 33; writes++) begin
+            $display("F6: %0d writes between two PHI1 edges at 50 MHz", writes);
+            falls_before = rst_falls;
+            after_edge(100);
+            start_edge = edges;
+            for (int i = 0; i < writes; i++) begin
+                frame = {5'(i), 1'(writes - i), 4'(i + writes)};
+                send_frame(frame, latch_edge);
+            end
+            if (edges != start_edge)
+                fail("the writes ran across a PHI1 edge");
+            expect_applied(frame, latch_edge, falls_before);
+        end
+
+        // more than 32 writes while PHI1 is stopped
+        for (int lap = 0; lap < 2; lap++) begin
+            int writes;
+            writes = lap ? 64 : 40;
+            $display("F6: %0d writes while PHI1 is stopped", writes);
+            falls_before = rst_falls;
+            in_use = codes();
+            after_edge(5000);
+            phase_run = 1'b0;
+            #(20000);
+            for (int i = 0; i < writes; i++) begin
+                frame = {5'(31 - i), 1'(i), 4'(3 * i)};
+                send_frame(frame, latch_edge);
+            end
+            #(20000);
+            check_read(in_use, 1'b0, "read while PHI1 is stopped");
+            phase_run = 1'b1;
+            expect_applied(frame, latch_edge, falls_before);
+        end
+
+        // 64 writes while PHI1 is stopped that end on the codes in use
+        // The copy needs no change of the codes, and the count is back where
+        // it was, so RST is not restarted; the bench reports which it did.
+        $display("F6: 64 writes while PHI1 is stopped, the last one equal to the codes in use");
+        in_use = codes();
+        rises_before = rst_rises;
+        after_edge(5000);
+        phase_run = 1'b0;
+        #(20000);
+        for (int i = 0; i < 64; i++) begin
+            frame = i == 63 ? in_use : {5'(i), 1'(i + 1), 4'(i)};
+            send_frame(frame, latch_edge);
+        end
+        phase_run = 1'b1;
+        wait_edge(latch_edge + SYNC_EDGES + RESET_PERIODS + 2);
+        check_codes(in_use, "64 writes ending on the codes in use");
+        $display("  RST restarted %0d times", rst_rises - rises_before);
+        sclk_ns = SCLK_NS;
+        check_read(in_use, 1'b0, "read after the writes");
+
         // RSTN during operation: mid codes and RST at once, no stale copy
         $display("RSTN asserted in operation");
         after_edge(3300);
@@ -368,7 +574,7 @@ module naicap_logic_tb;
         $finish;
     end
 
-    // Stop a bench that hangs. The cases above end near 4.5 ms.
+    // Stop a bench that hangs. The cases above end near 9 ms.
     initial begin
         #(20_000_000);
         fail("time limit of 20 ms reached");

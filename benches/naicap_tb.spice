@@ -7,7 +7,7 @@
 * together, which the fixed electrodes give up.
 .subckt naicap_tb VDD OUTP OUTN CAR INP INN
 + params: g4=0 g3=1 g2=1 g1=1 g0=1 os=0 o3=0 o2=0 o1=0 o0=0
-+ dc=0 csw=0 trst=20u rsthi=1 p1lo=0 swing=1 acar=0 trstn=2u tframe=3u
++ dc=0 csw=0 trst=20u rsthi=1 p1lo=0 swing=1 acar=0 trstn=2u tframe=3u tread=0
 
 * supply, bias current and reference
 * The bias source has the capacitance of a real one on its pin. With the
@@ -36,7 +36,7 @@ rphi2 phi20 phi2 1k
 * or from naicap_ctrl (benches/drive_ctrl.spice), whichever the deck includes
 xdrive VDD phi1 g4 g3 g2 g1 g0 osn on3 on2 on1 on0 rst naicap_drive
 + g4={g4} g3={g3} g2={g2} g1={g1} g0={g0} os={os} o3={o3} o2={o2} o1={o1} o0={o0}
-+ trst={trst} rsthi={rsthi} trstn={trstn} tframe={tframe}
++ trst={trst} rsthi={rsthi} trstn={trstn} tframe={tframe} tread={tread}
 
 * sensor: 1 pF electrodes with the imbalance split between them, 1 pF parasitic
 c1 CAR INP {1p + 0.5f*(dc - csw)}

@@ -6,11 +6,16 @@ create_clock -name PHI1 -period 10000 -waveform {0 3930} [get_ports PHI1]
 
 # CSN falls at least half an SCLK period before the first SCLK rising
 # edge of a frame and rises at least as long after the last, so its clock
-# is drawn with both edges on SCLK falling edges.
+# is drawn with both edges on SCLK falling edges. That also times the
+# frame's length and parity from CSN rising to the next frame's first
+# SCLK edge.
 create_clock -name CSN -period 200 -waveform {50 150} [get_ports CSN]
 
-# The frame count crosses into PHI1 through two flip-flops, and the frame
-# it announces has been still for two PHI1 periods by then.
+# The write count and a change of the frame cross into PHI1 through two
+# flip-flops, and the frame they announce has been still for two PHI1
+# periods by then. The codes in use cross back into the SDO register
+# unsynchronised, because a read is kept three PHI1 periods clear of a
+# write.
 set_clock_groups -asynchronous -group {SCLK CSN} -group {PHI1}
 
 set_clock_uncertainty -setup 0.2 [all_clocks]
@@ -28,8 +33,13 @@ set_input_delay -clock SCLK -clock_fall -max 25 [get_ports {SDI}]
 set_input_delay -clock SCLK -clock_fall -min -10 [get_ports {SDI}]
 
 # Trim outputs settle within 1 us of PHI1 rising
-set_output_delay -clock PHI1 -max 9000 [all_outputs]
-set_output_delay -clock PHI1 -min 0 [all_outputs]
+set_output_delay -clock PHI1 -max 9000 [get_ports {GAIN[*] OSIGN OFS[*] RST}]
+set_output_delay -clock PHI1 -min 0 [get_ports {GAIN[*] OSIGN OFS[*] RST}]
+
+# SDO changes after SCLK falling and is sampled on the next rising edge,
+# half a period later; it must be valid 25 ns after the falling edge
+set_output_delay -clock SCLK -max 25 [get_ports SDO]
+set_output_delay -clock SCLK -min 0 [get_ports SDO]
 
 # RSTN is asserted asynchronously and released through a synchroniser in
 # the PHI1 domain, and directly in the serial domain while SCLK and CSN

@@ -19,5 +19,7 @@ set reports $::env(NAICAP_REPORTS)
 check_setup -verbose > $reports/check_setup.rpt
 report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3 > $reports/setup.rpt
 report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 3 > $reports/hold.rpt
+report_checks -to [get_ports SDO] -path_delay max -fields {slew cap fanout} -digits 3 > $reports/sdo_setup.rpt
+report_checks -to [get_ports SDO] -path_delay min -fields {slew cap fanout} -digits 3 > $reports/sdo_hold.rpt
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $reports/electrical.rpt
 puts "timing reports written to $reports"

@@ -20,7 +20,7 @@ CELL_VERILOG = ("ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v",
 
 INPUTS = ("RSTN", "SCLK", "SDI", "CSN", "PHI1")
 OUTPUTS = ("GAIN[4]", "GAIN[3]", "GAIN[2]", "GAIN[1]", "GAIN[0]", "OSIGN",
-           "OFS[3]", "OFS[2]", "OFS[1]", "OFS[0]", "RST")
+           "OFS[3]", "OFS[2]", "OFS[1]", "OFS[0]", "RST", "SDO")
 WRAPPER = "naicap_ctrl_cosim"
 UNKNOWN = "unknown"
 DEFAULT_DRIVER = "sg13g2_buf_2"

@@ -189,7 +189,11 @@ def time_corner(corner, libraries, results, environment):
     setup = worst_slack(read(reports / "setup.rpt"), f"{corner} setup")
     hold = worst_slack(read(reports / "hold.rpt"), f"{corner} hold")
     electrical = read(reports / "electrical.rpt").count("(VIOLATED)")
-    return setup, hold, electrical
+
+    # SDO's own paths: a pin left without its output delay has none
+    sdo = (worst_slack(read(reports / "sdo_setup.rpt"), f"{corner} SDO setup"),
+           worst_slack(read(reports / "sdo_hold.rpt"), f"{corner} SDO hold"))
+    return setup, hold, electrical, sdo
 
 
 def run():
@@ -230,9 +234,10 @@ def run():
     for corner in CORNERS:
         log(f"timing at the {corner} corner")
         slacks[corner] = time_corner(corner, libraries[corner], results, environment)
-        setup, hold, electrical = slacks[corner]
+        setup, hold, electrical, sdo = slacks[corner]
         log(f"{corner}: setup {setup:.3f} ns, hold {hold:.3f} ns, "
-            f"{electrical} slew, load or fanout violations")
+            f"{electrical} slew, load or fanout violations, "
+            f"SDO setup {sdo[0]:.3f} ns and hold {sdo[1]:.3f} ns")
 
     children = os.times()
     setup, hold = worst_over_corners({corner: slack[:2] for corner, slack in slacks.items()})
@@ -243,9 +248,12 @@ def run():
         **design,
         "electrical_violations": sum(slack[2] for slack in slacks.values()),
     }
-    for corner, (setup, hold, _) in slacks.items():
+    for corner, (setup, hold, _, _) in slacks.items():
         figures[f"setup_slack_{corner}_ns"] = setup
         figures[f"hold_slack_{corner}_ns"] = hold
+    sdo_setup, sdo_hold = worst_over_corners({corner: slack[3] for corner, slack in slacks.items()})
+    figures["sdo_setup_slack_ns"] = sdo_setup
+    figures["sdo_hold_slack_ns"] = sdo_hold
     figures["wall_s"] = time.monotonic() - start
     figures["cpu_s"] = children.children_user + children.children_system
     return figures

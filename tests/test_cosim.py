@@ -45,7 +45,7 @@ GAIN[4] O
 """
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PORT_LINE = (".subckt naicap_ctrl RSTN SCLK SDI CSN PHI1 GAIN_4 GAIN_3 GAIN_2 GAIN_1 GAIN_0 "
-             "OSIGN OFS_3 OFS_2 OFS_1 OFS_0 RST VDD VSS params: vdd={vdd}")
+             "OSIGN OFS_3 OFS_2 OFS_1 OFS_0 RST SDO VDD VSS params: vdd={vdd}")
 
 
 def library():
@@ -72,13 +72,13 @@ def test_port_order_and_vector_widths(tmp_path):
     deck, wrapper = generate(tmp_path)
     assert PORT_LINE in deck.splitlines()
     assert "input  wire [4:0] logic_in," in wrapper
-    assert "output wire [11:0] logic_out" in wrapper
+    assert "output wire [12:0] logic_out" in wrapper
     assert [len(nodes) for nodes in vector(deck, "ain")] == [5, 5]
-    assert [len(nodes) for nodes in vector(deck, "alogic")] == [5, 12]
-    assert [len(nodes) for nodes in vector(deck, "aout")] == [10, 10]
+    assert [len(nodes) for nodes in vector(deck, "alogic")] == [5, 13]
+    assert [len(nodes) for nodes in vector(deck, "aout")] == [11, 11]
     assert vector(deck, "aoutinv") == [["gain_1_d", "ofs_2_d"], ["gain_1_a", "ofs_2_a"]]
     assert vector(deck, "alogic")[0] == ["rstn_d", "sclk_d", "sdi_d", "csn_d", "phi1_d"]
-    assert vector(deck, "alogic")[1][-2:] == ["rst_d", "unknown_d"]
+    assert vector(deck, "alogic")[1][-3:] == ["rst_d", "sdo_d", "unknown_d"]
     assert 'sim_args=["$ROOT/' not in deck
     assert (tmp_path / "naicap_ctrl.vvp").is_file()
 
@@ -104,6 +104,7 @@ def test_pin_cells_follow_the_netlist(tmp_path):
     assert "xin_rstn rstn_rx RSTN VDD VSS sg13g2_buf_1" in lines
     assert "xout_gain_3 GAIN_3 gain_3_a VDD VSS sg13g2_buf_2" in lines
     assert "xout_rst RST rst_a VDD VSS sg13g2_buf_1" in lines
+    assert "xout_sdo SDO sdo_a VDD VSS sg13g2_buf_1" in lines
 
     # an inverter on the pin gets the stand-in cell
     assert f"xout_gain_0 GAIN_0 gain_0_a VDD VSS {cosim.DEFAULT_DRIVER}" in lines
@@ -140,6 +141,7 @@ def small():
 def test_outputs_in_reset(tmp_path):
     levels = cosim.reset_state("naicap_ctrl", CASES / "small_ctrl.v", models(), tmp_path)
     assert [port for port, level in levels.items() if level] == ["GAIN[1]", "OFS[2]"]
+    assert levels["SDO"] == 0
 
 
 def test_output_unknown_in_reset_fails(tmp_path):
@@ -189,3 +191,10 @@ def test_garbled_spef_fails(tmp_path):
     spef.write_text(SMALL_SPEF.replace("*C_UNIT 1 PF\n", ""))
     with pytest.raises(CosimError, match="C_UNIT"):
         generate(tmp_path / "out", spef=spef)
+
+
+def test_netlist_without_sdo_fails(tmp_path):
+    text = small().replace("    OFS,\n    SDO);\n", "    OFS);\n").replace(" output SDO;\n", "")
+    text = text.replace(" sg13g2_buf_1 output11 (.A(net3),\n    .X(SDO));\n", "")
+    with pytest.raises(CosimError, match="outputs .* differ"):
+        generate(tmp_path / "out", write(tmp_path, text))

@@ -133,3 +133,38 @@ def test_missing_rtl_prints_no_figure(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "missing" in captured.err
+
+
+def timed_corner(tmp_path, monkeypatch, reports):
+    """time_corner on stand-in reports, with OpenROAD left out."""
+    results = tmp_path / "results"
+    results.mkdir()
+    for name in ("6_final.odb", "6_final.spef"):
+        (results / name).write_text("stand-in\n")
+    monkeypatch.setattr(flow, "WORK", tmp_path)
+
+    def write_reports(command, log, environment):
+        folder = Path(environment["NAICAP_REPORTS"])
+        for name, text in reports.items():
+            (folder / name).write_text(text)
+
+    monkeypatch.setattr(flow, "run_logged", write_reports)
+    return flow.time_corner("slow", ["slow.lib"], results, {})
+
+
+def test_sdo_slack_from_its_own_reports(tmp_path, monkeypatch):
+    reports = {"check_setup.rpt": "", "setup.rpt": case("setup_met.rpt"),
+               "hold.rpt": case("setup_met.rpt"), "electrical.rpt": "",
+               "sdo_setup.rpt": case("setup_violated.rpt"), "sdo_hold.rpt": case("setup_met.rpt")}
+    setup, hold, electrical, sdo = timed_corner(tmp_path, monkeypatch, reports)
+    assert sdo == (flow.worst_slack(case("setup_violated.rpt"), "setup"),
+                   flow.worst_slack(case("setup_met.rpt"), "setup"))
+    assert sdo[0] < 0 < sdo[1]
+
+
+def test_sdo_without_a_path_fails(tmp_path, monkeypatch):
+    reports = {"check_setup.rpt": "", "setup.rpt": case("setup_met.rpt"),
+               "hold.rpt": case("setup_met.rpt"), "electrical.rpt": "",
+               "sdo_setup.rpt": "No paths found.\n", "sdo_hold.rpt": case("setup_met.rpt")}
+    with pytest.raises(FlowError, match="SDO setup"):
+        timed_corner(tmp_path, monkeypatch, reports)

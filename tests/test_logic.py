@@ -64,3 +64,29 @@ def test_planted_fault_is_caught(tmp_path):
     top, bench, _ = logic.BENCHES[0]
     values = logic.run_bench(top, bench, [logic.STUB, design], tmp_path)
     assert values["failures"] > 0
+
+
+def test_reset_test_shows_the_outputs_without_rstn(tmp_path):
+    top, bench, _ = logic.BENCHES[1]
+    values = logic.run_bench(top, bench, [logic.DESIGN], tmp_path)
+    assert values == {"failures": 0, "unknown_outputs": 0}
+    lines = (tmp_path / f"{top}.log").read_text().splitlines()
+    report = lines[lines.index("RSTN never asserted") + 1:][:3]
+    assert report[0].startswith("  after 8 PHI1 periods: ")
+    assert report[1].startswith("  after a write and 8 PHI1 periods: ")
+    for line in report[:2]:
+        assert "RST=x" in line and "SDO=x" in line and "GAIN=xxxxx" in line
+
+
+def test_known_rst_with_unknown_codes_fails(tmp_path):
+    # RST written with if, which takes the else branch on an unknown
+    # condition and so shows a known 0 before any reset
+    design = tmp_path / "naicap_ctrl.sv"
+    text = logic.DESIGN.read_text()
+    assert "RST <= copy || periods != LAST_PERIOD;" in text
+    design.write_text(text.replace(
+        "RST <= copy || periods != LAST_PERIOD;",
+        "if (copy || periods != LAST_PERIOD) RST <= 1'b1; else RST <= 1'b0;"))
+    top, bench, _ = logic.BENCHES[1]
+    values = logic.run_bench(top, bench, [design], tmp_path)
+    assert values["failures"] > 0

@@ -6,7 +6,8 @@ module naicap_ctrl (CSN,
     SCLK,
     SDI,
     GAIN,
-    OFS);
+    OFS,
+    SDO);
  input CSN;
  output OSIGN;
  input PHI1;
@@ -16,6 +17,7 @@ module naicap_ctrl (CSN,
  input SDI;
  output [4:0] GAIN;
  output [3:0] OFS;
+ output SDO;
 
  wire net1;
  wire net2;
@@ -57,4 +59,6 @@ module naicap_ctrl (CSN,
     .X(OFS[1]));
  sg13g2_buf_1 output10 (.A(state),
     .X(OFS[0]));
+ sg13g2_buf_1 output11 (.A(net3),
+    .X(SDO));
 endmodule

@@ -23,13 +23,14 @@ The script prints these figures:
 | `cells` | standard cells without fill |
 | `electrical_violations` | slew, capacitance and fanout violators at both corners |
 | `setup_slack_CORNER_ns`, `hold_slack_CORNER_ns` | the same slacks at each corner |
+| `sdo_setup_slack_ns`, `sdo_hold_slack_ns` | worst slack of the paths into SDO over both corners; a report without such a path fails |
 | `wall_s`, `cpu_s` | wall time of the script and CPU time of its tools |
 
 A failed stage, a missing or unreadable report, a slack line that cannot be read, or any problem that OpenSTA's `check_setup` reports makes the script exit with status 1 before it prints any figure.
 
 ## Constraints
 
-The constraints are in `naicap_ctrl.sdc`. The serial interface runs in SPI mode 0. SDI is sampled on the rising edge of SCLK and changes around its falling edge. CSN is also a clock, because its rising edge latches the frame and steps the Gray count. The count crosses into the PHI1 domain through two flip-flops, so the serial clocks and PHI1 are declared asynchronous.
+The constraints are in `naicap_ctrl.sdc`. The serial interface runs in SPI mode 0. SDI is sampled on the rising edge of SCLK and changes around its falling edge, and SDO changes after the falling edge and is sampled by the host on the next rising edge. CSN is also a clock, because its rising edge judges the frame, latches a write and steps the Gray count of writes. The count and a change of the frame cross into the PHI1 domain through two flip-flops, and the codes in use cross back into the SDO register, so the serial clocks and PHI1 are declared asynchronous.
 
 | Port | Requirement on the integrator |
 |---|---|
@@ -39,6 +40,7 @@ The constraints are in `naicap_ctrl.sdc`. The serial interface runs in SPI mode 
 | PHI1 | 100 kHz, high for 3.93 µs of each 10 µs |
 | RSTN | asserted at any time, and released while no frame is under way |
 | GAIN, OSIGN, OFS, RST | change within 1 µs of the PHI1 rising edge, into 50 fF each |
+| SDO | valid within 25 ns of each SCLK falling edge, into 50 fF |
 
 Every input is driven as by an sg13g2_buf_4. The clock uncertainty is 0.2 ns for setup and 0.05 ns for hold. The paths from RSTN to every flip-flop are bounded at 5 ns and are not checked for hold, because RSTN is released through a synchroniser in the PHI1 domain and directly in the idle serial domain.
 
