@@ -66,11 +66,11 @@ module naicap_ctrl (
     // if, a register that RSTN never cleared showed RST as a known 0.
 
     // mark CSN low and the start of a frame
-    // CSN clocks flip-flops only. As data it reached the clock tree builder
-    // through the logic of the bit count, which then balanced the serial
-    // clocks with 416 delay buffers. opened and closed differ while CSN is
-    // low. lag flips after a frame without an SCLK edge, so that the first
-    // SCLK edge of every frame finds marker, lag and opened out of step.
+    // CSN clocks flip-flops only. Taken as data into the bit count's logic,
+    // it makes the clock tree builder pad the serial clocks with hundreds of
+    // delay buffers. opened and closed differ while CSN is low. lag flips
+    // after a frame without an SCLK edge, so that the first SCLK edge of
+    // every frame finds marker, lag and opened out of step.
     always_ff @(negedge CSN or negedge RSTN)
         if (!RSTN)
             opened <= 1'b0;
