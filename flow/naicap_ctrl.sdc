@@ -7,8 +7,8 @@ create_clock -name PHI1 -period 10000 -waveform {0 3930} [get_ports PHI1]
 # CSN falls at least half an SCLK period before the first SCLK rising
 # edge of a frame and rises at least as long after the last, so its clock
 # is drawn with both edges on SCLK falling edges. That also times the
-# frame's length and parity from CSN rising to the next frame's first
-# SCLK edge.
+# marks of a frame from each CSN edge to the next SCLK edge and to the
+# other CSN edge, so CSN stays high and low for 100 ns at least.
 create_clock -name CSN -period 200 -waveform {50 150} [get_ports CSN]
 
 # The write count and a change of the frame cross into PHI1 through two

@@ -30,13 +30,13 @@ A failed stage, a missing or unreadable report, a slack line that cannot be read
 
 ## Constraints
 
-The constraints are in `naicap_ctrl.sdc`. The serial interface runs in SPI mode 0. SDI is sampled on the rising edge of SCLK and changes around its falling edge, and SDO changes after the falling edge and is sampled by the host on the next rising edge. CSN is also a clock, because its rising edge judges the frame, latches a write and steps the Gray count of writes. The count and a change of the frame cross into the PHI1 domain through two flip-flops, and the codes in use cross back into the SDO register, so the serial clocks and PHI1 are declared asynchronous.
+The constraints are in `naicap_ctrl.sdc`. The serial interface runs in SPI mode 0. SDI is sampled on the rising edge of SCLK and changes around its falling edge, and SDO changes after the falling edge and is sampled by the host on the next rising edge. CSN is also a clock, and nothing else: its falling edge marks the start of a frame, and its rising edge judges the frame, latches a write and steps the Gray count of writes. The count and a change of the frame cross into the PHI1 domain through two flip-flops, and the codes in use cross back into the SDO register, so the serial clocks and PHI1 are declared asynchronous.
 
 | Port | Requirement on the integrator |
 |---|---|
 | SCLK | at most 10 MHz (100 ns period) |
 | SDI | may change from 10 ns before to 25 ns after each SCLK falling edge |
-| CSN | falls at least 50 ns before the first SCLK rising edge of a frame and rises at least 50 ns after the last |
+| CSN | falls at least 50 ns before the first SCLK rising edge of a frame and rises at least 50 ns after the last; high and low for at least 100 ns each |
 | PHI1 | 100 kHz, high for 3.93 µs of each 10 µs |
 | RSTN | asserted at any time, and released while no frame is under way |
 | GAIN, OSIGN, OFS, RST | change within 1 µs of the PHI1 rising edge, into 50 fF each |
