@@ -12,6 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "rtl/naicap_ctrl.sv"
 STUB = ROOT / "benches/logic_channel_stub.sv"
 MODEL = ROOT / "model/naicap_model.sv"
+GATES = ROOT / "build/flow/naicap_ctrl.v"
+CELL_VERILOG = ("ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v",
+                "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v")
 FIGURES = ("failures", "unknown_outputs")
 
 # top module, bench file, and whether it instantiates the channel model
@@ -97,13 +100,24 @@ def block_parameters(folder):
     return params
 
 
-def run(folder, model=STUB, params=None):
+def gate_sources(netlist):
+    """A routed netlist and the kit's cell models, in place of the RTL."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    sources = [netlist] + [kit / model for model in CELL_VERILOG]
+    for source in sources:
+        if not source.is_file():
+            raise LogicError(f"missing {source}")
+    return sources
+
+
+def run(folder, model=STUB, params=None, design=None):
     """Both benches; the sums of their figures."""
     folder.mkdir(parents=True, exist_ok=True)
     plusargs = [f"+params={params}"] if params else []
+    design = design or [DESIGN]
     totals = dict.fromkeys(FIGURES, 0)
     for top, bench, with_model in BENCHES:
-        sources = ([model] if with_model else []) + [DESIGN]
+        sources = ([model] if with_model else []) + list(design)
         values = run_bench(top, bench, sources, folder, plusargs if with_model else [])
         for name in FIGURES:
             totals[name] += values[name]
@@ -117,13 +131,17 @@ def main(argv=None):
     parser.add_argument("--params", type=Path, help="model parameter file, passed as +params")
     parser.add_argument("--blocks", action="store_true",
                         help="the real-number model, with parameters from block runs of the point")
+    parser.add_argument("--gates", type=Path, nargs="?", const=GATES,
+                        help="run a routed netlist with the kit's cell models in place of the RTL "
+                             "(default build/flow/naicap_ctrl.v)")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic"))
     try:
         model_file, params = args.model.resolve(), args.params.resolve() if args.params else None
+        design = gate_sources(args.gates.resolve()) if args.gates else None
         if args.blocks:
             params, model_file = block_parameters(folder), MODEL
-        totals = run(folder, model_file, params)
+        totals = run(folder, model_file, params, design)
     except LogicError as error:
         progress(f"failed: {error}")
         return 1

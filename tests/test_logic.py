@@ -90,3 +90,16 @@ def test_known_rst_with_unknown_codes_fails(tmp_path):
     top, bench, _ = logic.BENCHES[1]
     values = logic.run_bench(top, bench, [design], tmp_path)
     assert values["failures"] > 0
+
+
+def test_gate_netlist_runs_in_place_of_the_rtl(tmp_path):
+    # the small netlist of the co-simulation tests has the ports but not the
+    # function, so the benches compile it with the cell models and fail
+    netlist = ROOT / "tests/cases/cosim/small_ctrl.v"
+    totals = logic.run(tmp_path, design=logic.gate_sources(netlist))
+    assert totals["failures"] > 0
+
+
+def test_missing_gate_netlist_fails(tmp_path):
+    with pytest.raises(LogicError, match="missing"):
+        logic.gate_sources(tmp_path / "naicap_ctrl.v")
