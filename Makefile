@@ -74,7 +74,7 @@ area: python netlist layout gates
 # build/flow/naicap_ctrl.spice, the subcircuit through which naicap_ctrl
 # drives the channel benches.
 GATES := build/flow/naicap_ctrl.spice
-$(GATES): rtl/naicap_ctrl.sv $(wildcard flow/*) naicap/flow.py naicap/cosim.py naicap/gates.py
+$(GATES): rtl/naicap_ctrl.sv $(filter-out flow/README.md,$(wildcard flow/*)) naicap/flow.py naicap/cosim.py naicap/gates.py
 	$(PYTHON) flow/run
 	$(PYTHON) -m naicap.cosim
 

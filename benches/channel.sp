@@ -8,13 +8,15 @@ naicap channel sensitivity at mid trim codes, and codes loaded through naicap_ct
 
 * naicap_ctrl releases RST near 60 us with its reset frame, the mid codes.
 * The sensor reads +25 fF, then -25 fF from 370 us. At 620 us a frame of
-* GAIN = 14, OSIGN = 1, OFS = 5 is loaded, which restarts RST, and the
-* sensor steps back to +25 fF at 980 us. The switches change in the middle
-* of a carrier edge. Of the two 25 fF capacitors one is switched in at a
-* time, and the one that is out has its plate shorted to the carrier, so it
-* carries no charge.
+* GAIN = 14, OSIGN = 1, OFS = 5 is loaded, which restarts RST, the codes in
+* use are read back through SDO at 700 us, and the sensor steps back to
+* +25 fF at 980 us. The switches change in the middle of a carrier edge.
+* Of the two 25 fF capacitors one is switched in at a time, and the one
+* that is out has its plate shorted to the carrier, so it carries no charge.
+.param tread=700u
+.csparam tread = {tread}
 vdd vdd 0 {vdd}
-x1 vdd outp outn car inp inn naicap_tb dc=0 csw=25 tframe=620u
+x1 vdd outp outn car inp inn naicap_tb dc=0 csw=25 tframe=620u tread={tread}
 + g4=0 g3=1 g2=1 g1=1 g0=0 os=1 o3=0 o2=1 o1=0 o0=1
 .model sensorswitch sw(vt=0.5 vh=0.1 ron=1 roff=1e14)
 .model sensorshort sw(vt=-0.4 vh=0.1 ron=1 roff=1e14)
@@ -26,7 +28,8 @@ csn car ssn 25f
 sn ssn inn ctln 0 sensorswitch
 sns ssn car 0 ctln sensorshort
 vn ctln 0 pwl(0 0 370u 0 370.01u 1 980u 1 980.01u 0)
-.save v(x1.rst) v(x1.g4) v(x1.g0) v(x1.osn) v(x1.on0) v(x1.xdrive.xctrl.unknown) v(outp) v(outn)
+.save v(x1.rst) v(x1.g4) v(x1.g0) v(x1.osn) v(x1.on0) v(x1.xdrive.xctrl.unknown) v(x1.xdrive.sdo)
++ v(outp) v(outn)
 + v(inp) v(inn) v(x1.xdut.cap) v(x1.xdut.can) v(x1.vcm) v(vdd)
 
 .control
@@ -170,6 +173,26 @@ if shift > -9.5 | shift < -13.5
   let fail = 1
 end
 
+* codes in use and the refusal flag read back through SDO, ahead of SCLK
+* rising edges 2 to 12 of the read: GAIN = 14, OSIGN = 1, OFS = 5, no flag
+compose expected values 0 1 1 1 0 1 0 1 0 1 0
+let readback_errors = 0
+let bitno = 0
+while bitno < 11
+  let bit = expected[bitno]
+  let sample = tread + 50n + (bitno + 1) * 100n
+  let level = half
+  meas tran level find v(x1.xdrive.sdo) at=$&sample
+  if (bit = 1 & level < 0.9 * v(vdd)[0]) | (bit = 0 & level > 0.1 * v(vdd)[0])
+    echo "channel: bit $&bitno read back through SDO is $&level V"
+    let readback_errors = readback_errors + 1
+  end
+  let bitno = bitno + 1
+end
+if readback_errors > 0
+  let fail = 1
+end
+
 let sensout = sens
 if fail > 0
   let sensout = 0
@@ -182,6 +205,7 @@ let rstus2 = rstfall2 * 1e6
 echo "sensitivity_mv_per_ff = $&sensout"
 echo "rst_release_us = $&rstus"
 echo "frame_rst_release_us = $&rstus2"
+echo "readback_errors = $&readback_errors"
 echo "out_pos_mv = $&vposm"
 echo "out_neg_mv = $&vnegm"
 echo "frame_sensitivity_mv_per_ff = $&sensa"

@@ -4,8 +4,9 @@ naicap starts with the reset never asserted, from a ramp and from a displaced dc
 .include benches/naicap_tb.spice
 .include benches/drive_sources.spice
 .option method=gear reltol=1e-4 chgtol=1e-12
-* chgtol 1e-12 halves the CPU. At reltol 1e-3 the start without reset read
-* 0.95 % at slow_cold against 0.11 % at 1e-4, so 1e-4 stays.
+* chgtol 1e-12 with steps of up to 1 us keeps the readings within 0.02 %
+* of reltol 1e-4 alone at slow_cold. At reltol 1e-3 the start without
+* reset read 0.95 % at slow_cold against 0.10 % at 1e-4, so 1e-4 stays.
 
 * Take the full supply from the point's parameter. An op at t = 0, where
 * the ramp holds VDD at 0 V, does not solve at slow_cold.
@@ -28,19 +29,19 @@ set wr_singlescale
 set wr_vecnames
 * start from the operating point at full supply
 alter @vdd[pwl] = [ 0 $&vsup 1 $&vsup ]
-tran 200n 400u
+tran 200n 400u 0 1u
 wrdata normal.txt v(outp) v(outn)
 
 * start from the ramp with reset never asserted
 alter @vdd[pwl] = [ 0 0 20u $&vsup ]
 alter @v.x1.xdrive.vrst[pwl] = [ 0 0 1 0 ]
-tran 200n 750u
+tran 200n 750u 0 1u
 wrdata norst.txt v(outp) v(outn)
 
 * start at full supply from the clamped state, reset never asserted
 alter @vdd[pwl] = [ 0 $&vsup 1 $&vsup ]
 alter @vhold[pwl] = [ 0 1 10n 1 20n 0 ]
-tran 200n 750u
+tran 200n 750u 0 1u
 wrdata displaced.txt v(outp) v(outn) v(inp) v(inn)
 .endc
 .end

@@ -33,13 +33,13 @@ set wr_vecnames
 if run = 0
   alter @vdd[pwl] = [ 0 $&vsup 1 $&vsup ]
   alter @v.x1.xdrive.vrstn[pwl] = [ 0 0 2u 0 2.01u $&vsup ]
-  tran 200n 400u
+  tran 200n 400u 0 1u
   wrdata normal.txt v(outp) v(outn)
 end
 
 * start from the ramp, RSTN released at 50 us
 if run = 1
-  tran 200n 500u
+  tran 200n 500u 0 1u
   wrdata ramp.txt v(outp) v(outn)
 end
 
@@ -49,7 +49,7 @@ if run = 2
   alter @v.x1.xdrive.vrstn[pwl] = [ 0 0 5u 0 5.01u $&vsup ]
   alter @v.x1.vphi1[pulse] = [ 0 $&vsup 101u 10n 10n 3.93u 10u ]
   alter @v.x1.vphi2[pulse] = [ 0 $&vsup 106u 10n 10n 3.93u 10u ]
-  tran 200n 600u
+  tran 200n 600u 0 1u
   wrdata early.txt v(outp) v(outn) v(x1.rst) v(x1.phi1)
 end
 .endc
