@@ -237,3 +237,72 @@ The locked corners pair slow transistors with cold, low supply and the slow pass
      - At −20 and 85 °C the phase at the carrier is 1.9 to 3.8° against the 5° limit, the largest with slow transistors, fast passives and 85 °C. The high-pass corner is at most 2.8 kHz against 8.7 kHz. The loop margins are at least 83.1° differential and 77.7° common mode, and every operating point lies within 8.4 mV of VCM.
    * - channel
      - The channel reads 1.81 to 2.03 mV/fF at mid codes, inside the gain trim's range, and passes every state check. The lowest reading is with slow transistors hot and slow passives, 0.6 % above the 1.8 mV/fF that the typical-corner row asks at tt alone.
+
+Cases from the review of the signed-off channel
+-----------------------------------------------
+
+The channel of commit a64f318 was run again as a designer and an integrator would run it, with benches and Icarus testbenches written for that review: the common-mode loop broken at its control node, the OTA swept over the output range that the channel uses, the whole chain's noise, the settling of every reading, non-reset codes from the logic, malformed serial frames, and the model at both ends of the gain code. The fixes below are in the design. The figures in the last column come from ``signoff sim`` runs of ``signoff/naicap.toml`` on the commits of this work, with the OTA and the feedback arrays extracted, unless the column names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The common-mode stability row drove VCM and took T = H/(1 − H). VCM also biases the folding replica and couples to the outputs through the drawn array, so H at 1 kHz was 1.25 and the bench read 77.9 to 91° where a break at the CMFB's control node gave 63.6 to 71.8°.
+     - serious
+     - naicap_ota has a 14 Ω rsil link between the CMFB's diode side and its control node CMY (the MPCP and MPCN gates). The stability bench breaks the loop across that link with voltage and current injection, as it breaks the differential loop, with VCM and the carrier quiet, and prints ``loop_gain_cm_db`` beside ``pm_cm_deg``.
+     - ``stability_cm`` at every corner at −20 and 85 °C: 62.8 to 71.1° at two gain codes, the least at fast_hot −20 °C, with 34 to 39 dB of loop gain at 1 kHz. The planted ``cmfb_sense_inverted`` reads −180°.
+   * - F2
+     - At ss, 1.08 V the OTA's gain fell from 76.6 dB at an output of 0.75 V to 59 dB at 0.87 V at −20 °C, and to 47 dB at 85 °C, so the static gain error grew with the signal and the nonlinearity row sat at 0.433 %.
+     - serious
+     - Not fixed. Three resizings of the PMOS side (larger folding sources MPF, shorter output cascodes MPK, the cascode bias moved) raised the gain at 0.84 V at −20 °C from 69.4 to 73.0 dB, but at 85 °C the gain at 0.84 V stayed at or below 58.3 dB, and even the centre of the range reads 69.5 dB there, so resizing the top devices alone cannot reach 72 dB. The drawn sizes stay. The range that the channel uses was not narrowed by a faster dc feedback after RST in this work.
+     - Project row ``ota_gain_range`` (OTA bench at slow_cold, −20 and 85 °C, gain with an output at 0.65 V and at 0.83 V, the range that the linearity bench sees there): best 67.8 dB at −20 °C and 54.2 dB at 85 °C against 72 dB, in ``signoff/pending``. The nonlinearity row reads at most 0.43 % (0.421 % at slow_cold −20 °C, 0.430 % at fast_hot −20 °C), above the aim of 0.4 %. At fast_hot −20 °C, with ample headroom, the five steps show a symmetric compression of 2 % at ±50 fF, which the dc feedback's own nonlinearity (E3) explains better than the OTA.
+   * - F3
+     - LPF_PLACEHOLDER
+   * - F4
+     - In the channel bench at tt the +25 fF level was still falling in its window (49.09, 48.63 and 48.32 mV over the periods ending at 200, 210 and 220 µs), about +0.3 % on the sensitivity, and no check saw it. In the overload bench at slow_cold −20 °C the output entered the 1 % band about 40 µs before each window ended, so a slow exit after the window would have passed.
+     - serious
+     - Both benches apply the trim's rule: a reading counts only when its last two carrier periods agree within 0.3 % of the step into it, or 0.1 mV. The channel bench reads 300 µs after the RST release and 250 µs after each sensor step, and fails its figure if any of its four readings still moves. The overload bench gives each shock 400 µs to recover in, 100 µs more than the row allows, and fails a reading before the shocks or at the end of a window that still moves (``naicap/post.py``).
+     - channel bench at every corner (largest change over the last period 0.03 mV, at slow_cold); ``test_output_moving_at_the_end_of_its_window_has_not_recovered``, ``test_reading_still_moving_before_the_shocks_fails``, ``test_run_without_room_after_the_last_shock_fails``; ``overload_recovery``.
+   * - F5
+     - The channel bench loaded a frame equal to the reset frame, and the supply and start-up benches loaded none, so OSIGN and OFS never passed from naicap_ctrl into the transistors.
+     - serious
+     - The channel bench reads the mid codes from naicap_ctrl's reset frame, then loads GAIN = 14, OSIGN = 1, OFS = 5 as a frame at 620 µs and reads the channel again at −25 and +25 fF. The sensitivity must rise by Cf(15)/Cf(14), which any wrong gain bit moves to 1.0 or past 1.04, and the offset must move by five units on INP, −9.5 to −13.5 fF over the MIM corners, where one unit is 2.3 fF. The codes in use are also read back through SDO.
+     - channel bench at every corner: ratio 1.0152 to 1.0162, offset shift −10.7 to −12.2 fF, readback errors 0; ``channel_tt`` and ``channel`` fail on any of them.
+   * - F6
+     - From a clean reset in Icarus, a 9-bit frame loaded a stale bit of the frame before, an 11-bit frame loaded shifted codes, and a CSN pulse without SCLK latched the old frame again and reset the channel for 4 carrier periods. Nothing outside showed it.
+     - serious
+     - A frame begins with a command bit and its bits are counted. A write is exactly 11 clocks, and any other write, or a CSN pulse without SCLK, is refused: the codes in use stay, RST is not restarted and the sticky flag REFUSED is set. A 12-clock read shifts the codes in use, as copied into the PHI1 domain, and REFUSED out on the new pin SDO, changes nothing and clears the flag. Besides the Gray count of writes, a compare of the latched frame with the codes in use crosses into the PHI1 domain through two flip-flops, so the last write is applied however many writes come between two PHI1 edges or while PHI1 is stopped. The flow times SDO against SCLK.
+     - ``logic_bench`` (9, 10 and 12-bit writes, a CSN pulse without SCLK, reads before and after a copy, a read cut short, 32 and 33 writes between two PHI1 edges, 40 and 64 writes with PHI1 stopped); ``ctrl_frame`` reads GAIN = 5, OSIGN = 1, OFS = 9 back through the routed netlist at every corner; the channel bench reads GAIN = 14, OSIGN = 1, OFS = 5 back; the flow bench prints ``sdo_setup_slack_ns``.
+   * - F7
+     - With RSTN high from time zero, GAIN, OSIGN and OFS stayed unknown and a frame did not clear them, while RST read a known 0, because an ``if`` on an unknown condition takes its else branch in simulation.
+     - minor
+     - The next-state logic uses the conditional operator, so an unreset state stays unknown in simulation as it is in silicon. The datasheet requires RSTN low while the supply ramps, in the pin table and under power-up.
+     - ``logic_reset``: the reset test prints the outputs with RSTN never asserted (all unknown, also after a write and a read) and fails if RST reads a known level while the codes are unknown; ``test_logic.py`` plants the old style.
+   * - F8
+     - At tt the model read +0.98 % at GAIN = 0 and −0.05 % at GAIN = 31 against the transistors, because the model took its fixed feedback from the array bench's Cf, which leaves out what the rest of the amplifier adds, and the agreement bench looked at the mid code only.
+     - minor
+     - The model's fixed feedback is now the array's step times the fixed units that the charge amplifier's own square-wave windows at codes 0, 15 and 31 give (``model_ca_tran.sp``): 49.4 units of 2.37 fF at tt, 1.75 fF more than the array alone. The model bench's transistor run is one ngspice session at GAIN = 15, 0 and 31, with RST on each change and each reading settled, and the model runs the same segments.
+     - ``model_agreement`` at the mid code and the project row ``model_code_ends`` (at most 2 %) at both ends, every corner. At tt: +0.55 % at GAIN = 15, +0.82 % at 0 and +0.44 % at 31, a slope of 0.37 % over the code where it was about 1 %.
+   * - F9
+     - LPF9_PLACEHOLDER
+   * - F10
+     - An OTA output failed a state check only within 0.1 V of a rail, and the output common mode could sit anywhere in 0.2 to 0.7 V, while the datasheet gives 0.37 to 0.47 V.
+     - minor
+     - Every trim and linearity reading, the channel bench and the supply bench hold the output common mode to the datasheet's range and both OTA outputs to its linear range of 0.63 to 0.87 V.
+     - ``tests/test_spice.py`` (levels just outside each bound); every whole-channel run.
+   * - F11
+     - No supply rejection figure existed, although the input cascodes' gates sit on VDD and naicap_ctrl switches on the same VDD.
+     - minor
+     - ``make psrr`` runs the channel with naicap_ctrl clocking and 10 mV of supply ripple, a sine at the carrier in phase with CAR, a 20 ns dip at each edge of PHI1 and PHI2, and a sine at 1 kHz, and refers each to the input in aF per mV of ripple. The figures are in the datasheet.
+     - PSRR_PLACEHOLDER
+   * - F12
+     - The OTA's CMFB sense devices and output sinks were neither interleaved nor given dummies, the input pair was common-centroid along one row only, the array's P-side fixed units had their centroid at column 8.61 against the N side's 8.5, and the OTA's size notes still gave the currents at a 1 µA bias.
+     - minor
+     - The CMFB sense devices, output sinks, CMFB tails and NMOS output cascodes are single-finger units interleaved ABBA between dummies, and the input pair is common-centroid over two rows (M1 M2 M2 M1 over M2 M1 M1 M2). The array's N-side bit 0 moved, so the two sides' fixed centroids sit 0.04 columns apart (8.61 and 8.57). The size notes give the operating point at 1.5 µA: pair 10.5 µA a side, tail 21 µA, output branch 1.5 µA, 31 µA in all.
+     - ``signoff run signoff/naicap_ota.toml`` and ``signoff/naicap_cfarray.toml`` (DRC, LVS, the OTA's gain row, ``cfarray_unit_crossed`` caught).

@@ -12,8 +12,9 @@ naicap reads a capacitive MEMS accelerometer. The sensor's common electrode is d
 | VCM | analog in | 0.75 V | reference for the output common mode, gates only |
 | IBIAS | analog in | 1 µA into the pin | bias current |
 | PHI1, PHI2 | digital in | VDD swing | chopper phases; PHI1 also clocks naicap_ctrl |
-| RSTN | digital in | VDD swing | reset of naicap_ctrl, active low, asynchronous |
+| RSTN | digital in | VDD swing | reset of naicap_ctrl, active low, asynchronous; must be low while the supply ramps |
 | SCLK, SDI, CSN | digital in | VDD swing | serial interface of the trim register |
+| SDO | digital out | VDD swing | serial readback of the codes in use and of the refusal flag |
 | OUTP, OUTN | analog out | 0.37 to 0.47 V common mode | OUTP − OUTN = 2 mV/fF × (C1 − C2) |
 
 The gain code GAIN[4:0], the offset codes OSIGN and OFS[3:0] and the channel's reset RST are internal nets between naicap_ctrl and the channel.
@@ -37,33 +38,45 @@ The sensitivity is proportional to the carrier's amplitude, so the trim holds on
 
 ## Serial interface
 
-You load the codes as one 10-bit frame. Pull CSN low, shift the frame in on SDI with its first bit first, one bit on each rising edge of SCLK, and pull CSN high. The rising edge of CSN latches the frame. naicap_ctrl then copies the frame to the channel on the third rising edge of PHI1 after CSN rises, and holds RST high for 4 carrier periods after the copy, so that the channel starts from a clean state with the new codes.
+The serial interface runs in SPI mode 0. Pull CSN low, shift the frame in on SDI with its first bit first, one bit on each rising edge of SCLK, and pull CSN high. The first bit is the command, 1 for a write and 0 for a read. SCLK edges while CSN is high are ignored.
 
-| Bit (first to last) | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| Field | GAIN[4] | GAIN[3] | GAIN[2] | GAIN[1] | GAIN[0] | OSIGN | OFS[3] | OFS[2] | OFS[1] | OFS[0] |
+A write is the command bit and the ten code bits, 11 clocks in all. The rising edge of CSN latches the codes. naicap_ctrl then copies them to the channel on the third rising edge of PHI1 after CSN rises, and holds RST high for 4 carrier periods after the copy, so that the channel starts from a clean state with the new codes.
+
+| Write bit (SDI) | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Field | 1 | GAIN[4] | GAIN[3] | GAIN[2] | GAIN[1] | GAIN[0] | OSIGN | OFS[3] | OFS[2] | OFS[1] | OFS[0] |
 
 | Code | Effect |
 |---|---|
-| GAIN[4:0] | Cf = 115.2 fF + 2.36 fF × GAIN at tt (extracted); the sensitivity goes as 1/Cf |
+| GAIN[4:0] | Cf = 115.2 fF + 2.36 fF × GAIN at tt (extracted array); the sensitivity goes as 1/Cf |
 | OSIGN, OFS[3:0] | OFS units of 2.3 fF, injected on INN (OSIGN = 0) or INP (OSIGN = 1) |
-| after RSTN | GAIN = 15, OSIGN = 0, OFS = 0 |
+| after RSTN | GAIN = 15, OSIGN = 0, OFS = 0, REFUSED = 0 |
 
-The frame is the last ten bits shifted before CSN rises. Frames may follow each other as fast as the interface allows, and every latched frame is counted by a 5-bit Gray count that crosses into the PHI1 domain, so the last frame is always applied. A frame that is latched while RST is high restarts the 4 periods.
+A read is the command bit 0 and 11 more clocks, 12 in all. SDO changes after each falling edge of SCLK, so you sample it on rising edges 2 to 12. It gives the codes in use, as copied into the channel's clock domain and not as last written, then the refusal flag. A read changes no code and does not restart RST. A complete read clears the flag when CSN rises.
+
+| SCLK rising edge | 2 to 6 | 7 | 8 to 11 | 12 |
+|---|---|---|---|---|
+| SDO | GAIN[4:0] | OSIGN | OFS[3:0] | REFUSED |
+
+A frame that starts with 1 and has any length other than 11 clocks, or a CSN low pulse without an SCLK edge, is refused. The codes in use stay, RST is not restarted, and REFUSED is set until a complete read or RSTN. A read cut short changes nothing, and REFUSED stays. If RSTN is asserted during a frame, the rest of that frame is ignored. Read the codes back after every production write: a refused or mistimed write shows there, never in the channel's output alone.
+
+Frames may follow each other as fast as the interface allows, with PHI1 running or stopped, and the last write is always applied. Every write steps a count that crosses into the PHI1 domain, and a write whose codes differ from the codes in use is also found by a compare that crosses the same way, so a count that wraps loses no write. A write latched while RST is high restarts the 4 periods. A write of the codes already in use restarts RST too, except at the end of a run of exactly 32, 64 or more multiples of 32 writes made while PHI1 is stopped, where the codes are already right and RST is not restarted.
 
 | Parameter | Requirement |
 |---|---|
-| SCLK frequency | at most 10 MHz |
+| SCLK | at most 10 MHz, high and low for at least 50 ns each, low while idle |
 | SDI | sampled on the rising edge of SCLK; may change from 10 ns before to 25 ns after each falling edge |
-| CSN | falls at least 50 ns before the first rising edge of SCLK and rises at least 50 ns after the last |
+| CSN | falls at least 50 ns before the first rising edge of SCLK and rises at least 50 ns after the last; high for at least 100 ns between frames and low for at least 100 ns |
+| SDO | valid within 25 ns of each falling edge of SCLK, into 50 fF; low while CSN is high after a complete frame; after a read cut short it holds its last bit until the next frame's first falling edge |
+| Read after write | start the read at least 30 µs (3 PHI1 periods) after CSN rises on the write, with PHI1 running; an earlier read returns the codes in use before the write, and a read across the copy edge may return a mix of the two |
 | PHI1 | 100 kHz, as in the conditions above; the codes and RST change within 1 µs of its rising edge |
-| RSTN | asserted at any time; released while no frame is under way |
+| RSTN | asserted at any time; released while no frame is under way; low while the supply ramps |
 
-These are the constraints that the flow times naicap_ctrl against, at the slow and fast corners with a 5 % derate (flow script of the sign-off run below). A serial clock faster than 10 MHz is not supported: four frames between two PHI1 edges must not wrap the count.
+These are the constraints that the flow times naicap_ctrl against, at the slow and fast corners with a 5 % derate (flow script of the sign-off run below).
 
 ### Reset and power-up
 
-RSTN sets RST and the reset codes at once, without a clock. Its release is passed to the PHI1 domain through two flip-flops, and RST stays high for 4 more PHI1 periods. RST is therefore high from the moment RSTN is low until PHI1 runs, whatever the order in which the supply, RSTN and the phases come up. naicap_ctrl has no power-on reset of its own, so you must hold RSTN low while the supply ramps, for example from the platform's power-on reset.
+RSTN sets RST and the reset codes at once, without a clock. Its release is passed to the PHI1 domain through two flip-flops, and RST stays high for 4 more PHI1 periods. RST is therefore high from the moment RSTN is low until PHI1 runs, whatever the order in which the supply, RSTN and the phases come up. naicap_ctrl has no power-on reset of its own, so you must hold RSTN low while the supply ramps, for example from the platform's power-on reset. Without it the registers start in any state: the reset test shows GAIN, OSIGN, OFS, RST and SDO unknown with RSTN never asserted, and still unknown after a write. If RSTN is released before CSN has risen with the supply, that rising edge counts as a refused frame and sets REFUSED, which the first read shows and clears.
 
 ## Performance
 
