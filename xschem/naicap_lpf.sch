@@ -137,37 +137,37 @@ N 340 1220 500 1220 {}
 N 500 1220 660 1220 {}
 N 660 1220 820 1220 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 200 0 0 {name=MBT l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 320 0 0 {name=MBB l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} -380 0 3 0 {name=R1P w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=41 m=1}
-C {sg13g2_pr/rhigh.sym} -180 0 3 0 {name=R2P w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=41 m=1}
-C {sg13g2_pr/cap_cmim.sym} 0 -120 3 0 {name=C1P model=cap_cmim w=19.75e-6 l=19.75e-6 m=7 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -100 80 0 0 {name=C2P model=cap_cmim w=19.75e-6 l=19.75e-6 m=3 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 320 0 0 {name=MBB l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} -380 0 3 0 {name=R1P w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=13 m=1}
+C {sg13g2_pr/rhigh.sym} -180 0 3 0 {name=R2P w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=13 m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 -120 3 0 {name=C1P model=cap_cmim w=19.75e-6 l=19.75e-6 m=22 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 80 0 0 {name=C2P model=cap_cmim w=19.75e-6 l=19.75e-6 m=10 spiceprefix=X}
 C {capa.sym} 0 80 0 0 {name=CWP m=1 value=5f}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MFP l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/isolbox.sym} 240 140 0 0 {name=DIP model=isolbox l=12u w=8u spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MFP l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 240 140 0 0 {name=DIP model=isolbox l=24u w=12u spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=MTP0 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 320 0 0 {name=MSP0 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 320 0 0 {name=MSP0 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 200 0 0 {name=MTP1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 320 0 0 {name=MSP1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 320 0 0 {name=MSP1 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 200 0 0 {name=MTP2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 320 0 0 {name=MSP2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 320 0 0 {name=MSP2 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MTP3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 320 0 0 {name=MSP3 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} -380 800 3 0 {name=R1N w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=41 m=1}
-C {sg13g2_pr/rhigh.sym} -180 800 3 0 {name=R2N w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=41 m=1}
-C {sg13g2_pr/cap_cmim.sym} 0 680 3 0 {name=C1N model=cap_cmim w=19.75e-6 l=19.75e-6 m=7 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} -100 880 0 0 {name=C2N model=cap_cmim w=19.75e-6 l=19.75e-6 m=3 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 320 0 0 {name=MSP3 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} -380 800 3 0 {name=R1N w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=13 m=1}
+C {sg13g2_pr/rhigh.sym} -180 800 3 0 {name=R2N w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=13 m=1}
+C {sg13g2_pr/cap_cmim.sym} 0 680 3 0 {name=C1N model=cap_cmim w=19.75e-6 l=19.75e-6 m=22 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 880 0 0 {name=C2N model=cap_cmim w=19.75e-6 l=19.75e-6 m=10 spiceprefix=X}
 C {capa.sym} 0 880 0 0 {name=CWN m=1 value=5f}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 800 0 0 {name=MFN l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/isolbox.sym} 240 940 0 0 {name=DIN model=isolbox l=12u w=8u spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 800 0 0 {name=MFN l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 240 940 0 0 {name=DIN model=isolbox l=24u w=12u spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1000 0 0 {name=MTN0 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1120 0 0 {name=MSN0 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1120 0 0 {name=MSN0 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 1000 0 0 {name=MTN1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1120 0 0 {name=MSN1 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1120 0 0 {name=MSN1 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1000 0 0 {name=MTN2 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1120 0 0 {name=MSN2 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1120 0 0 {name=MSN2 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MTN3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1120 0 0 {name=MSN3 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1120 0 0 {name=MSN3 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} -280 0 0 0 {name=l1 sig_type=std_logic lab=XP}
 C {lab_wire.sym} -100 0 0 0 {name=l2 sig_type=std_logic lab=YP}
 C {lab_pin.sym} 300 200 0 0 {name=l3 sig_type=std_logic lab=IB}
