@@ -18,10 +18,24 @@ x1 inp inn outp outn ib vdd 0 naicap_lpf
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* second copy with both inputs open, as in the chopper's blank, on a supply of its own
+vdd2 vdd2 0 {vdd}
+iib2 vbias ib2 0.5u
+x2 fp fn o2p o2n ib2 vdd2 0 naicap_lpf
+cfp fp 0 10f
+cfn fn 0 10f
+cload2p o2p 0 2p
+cload2n o2n 0 2p
+
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
+
+* output level with the inputs open
+op
+let open_cm = (v(o2p) + v(o2n)) / 2
+echo "open_out_cm_v = $&open_cm"
 
 * sweep the full output range first
 * A dc sweep after a transient in the same session reads stale charge from the
@@ -51,6 +65,12 @@ noise v(outp,outn) vd dec 20 1 1meg
 setplot noise2
 let noise_uv = onoise_total*1e6
 echo "out_noise_uv = $&noise_uv"
+
+* mean output noise density from 100 Hz to 1 kHz
+noise v(outp,outn) vd lin 19 100 1k
+setplot previous
+let noise_nv = sqrt(mean(onoise_spectrum^2))*1e9
+echo "out_noise_nv = $&noise_nv"
 
 * take current, levels and offset from a transient
 save v(outp) v(outn) v(ib) i(vdd)
