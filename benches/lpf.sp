@@ -69,8 +69,8 @@ echo "out_noise_uv = $&noise_uv"
 * mean output noise density from 100 Hz to 1 kHz
 noise v(outp,outn) vd lin 19 100 1k
 setplot previous
-let noise_nv = sqrt(mean(onoise_spectrum^2))*1e9
-echo "out_noise_nv = $&noise_nv"
+let baseband_nv = sqrt(mean(onoise_spectrum^2))*1e9
+echo "baseband_noise_nv = $&baseband_nv"
 
 * take current, levels and offset from a transient
 save v(outp) v(outn) v(ib) i(vdd)
