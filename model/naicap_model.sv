@@ -114,9 +114,10 @@ module naicap_model #(
     tau_c1 = 1.0 / (omega * omega * tau_c2);
 
     // White noise of a one-sided density over the model's Nyquist band
-    // needs a standard deviation of density / sqrt(2 dt).
+    // needs a standard deviation of density / sqrt(2 dt). The low-pass's
+    // density is shared equally by its two resistors.
     amp_sigma = noiseless ? 0.0 : amp_noise_v / $sqrt(2.0 * dt);
-    lpf_sigma = noiseless ? 0.0 : lpf_noise_v / $sqrt(2.0 * dt);
+    lpf_sigma = noiseless ? 0.0 : lpf_noise_v / $sqrt(4.0 * dt);
 
     held_v = 0.0;
     hp_state = 0.0;
@@ -130,7 +131,7 @@ module naicap_model #(
   end
 
   always #(STEP_NS) begin : step
-    real phase_ns, carrier, delta_ff, cf_ff, charge_v, hp_v, amp_n, lpf_n;
+    real phase_ns, carrier, delta_ff, cf_ff, charge_v, hp_v, amp_n, lpf_n1, lpf_n2;
     real closed, chopped_v, middle_v, r2_v;
     integer units;
 
@@ -177,11 +178,14 @@ module naicap_model #(
     end
 
     // Sallen-Key nodes: X between the resistors, C1 from X to the output,
-    // C2 at the follower's gate; the filter's own noise is in series with R2
-    normal(lpf_seed, lpf_n);
+    // C2 at the follower's gate. Each resistor carries half the filter's own
+    // noise power in series, and the input resistor's passes only while a
+    // switch is closed.
+    normal(lpf_seed, lpf_n1);
+    normal(lpf_seed, lpf_n2);
     middle_v = lpf_c1_v + lpf_v;
-    r2_v = middle_v + lpf_sigma * lpf_n - lpf_c2_v;
-    lpf_c1_v = lpf_c1_v + dt / tau_c1 * (closed * (chopped_v - middle_v) - r2_v);
+    r2_v = middle_v + lpf_sigma * lpf_n2 - lpf_c2_v;
+    lpf_c1_v = lpf_c1_v + dt / tau_c1 * (closed * (chopped_v + lpf_sigma * lpf_n1 - middle_v) - r2_v);
     lpf_c2_v = lpf_c2_v + dt / tau_c2 * r2_v;
     lpf_v = lpf_gain * lpf_c2_v;
     out_v = lpf_v + lpf_offset_v;

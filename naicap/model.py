@@ -29,7 +29,7 @@ DECKS = {
                                                    "ca_imbalance_ff"]),
     "amp_noise": ("benches/amp_noise.sp", ["noise_af", "out_noise_nv"]),
     "demod": ("benches/demod.sp", ["chop_loss_pct"]),
-    "lpf": ("benches/lpf.sp", ["dc_gain", "f0_khz", "q", "out_offset_mv", "out_noise_uv"]),
+    "lpf": ("benches/lpf.sp", ["dc_gain", "f0_khz", "q", "out_offset_mv", "baseband_noise_nv"]),
 }
 CHANNEL_DECK = "benches/channel.sp"
 CHANNEL_FIGURES = ["sensitivity_mv_per_ff", "out_pos_mv", "out_neg_mv", "rst_release_us"]
@@ -41,9 +41,12 @@ WINDOW = (1e-6, 4.95e-6)
 MID_GAIN = 15
 NOT_MEASURED_AF = 1e3
 
-# fixed seeds of the model's noise sequences
+# fixed seeds of the model's noise sequences; the long records repeat with
+# each pair of NOISE_SEEDS, because one record scatters by several percent
 AMP_SEED = 1101
 LPF_SEED = 2203
+NOISE_SEEDS = ((1101, 2203), (1303, 2417), (1511, 2609), (1709, 2801))
+CHANNEL_NOISE_DECK = "benches/channel_noise.sp"
 
 # the channel bench's run: RST until naicap_ctrl releases it, +25 fF to
 # 220 us, -25 fF to 420 us
@@ -232,14 +235,13 @@ def parameters(figures, vcar_v):
     if not 0.5 < ca_gain < 1.5:
         raise ModelError(f"charge amplifier at {ca_gain:.4g} of its ideal gain")
 
-    # low-pass: density of its own noise from the integral over its band
+    # low-pass: its own noise density at baseband, referred to its input
     lpf_gain = one(figures, "dc_gain")
     lpf_f0 = one(figures, "f0_khz") * 1e3
     lpf_q = one(figures, "q")
     if lpf_gain <= 0 or lpf_f0 <= 0 or lpf_q <= 0:
         raise ModelError(f"low-pass gain {lpf_gain:.4g}, f0 {lpf_f0:.4g} Hz, Q {lpf_q:.4g}")
-    noise_bandwidth = math.pi / 2 * lpf_f0 * lpf_q
-    lpf_noise = one(figures, "out_noise_uv") * 1e-6 / math.sqrt(noise_bandwidth) / lpf_gain
+    lpf_noise = one(figures, "baseband_noise_nv") * 1e-9 / lpf_gain
 
     if one(figures, "noise_af") >= NOT_MEASURED_AF:
         raise ModelError("amp_noise ran from a point off the working one")
@@ -424,39 +426,73 @@ def run_agreement():
     report("transient_ms", CHANNEL_TRANSIENT_MS)
 
 
+def seed_spread(values):
+    """Mean, least, greatest and relative standard deviation of per-seed figures."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ModelError("no usable figure from the seeded records")
+    mean = float(values.mean())
+    spread = float(values.std(ddof=1)) / mean * 100 if values.size > 1 and mean else 0.0
+    return mean, float(values.min()), float(values.max()), spread
+
+
 def run_noise():
     folder, header, netlist, vcar = point()
     figures, values, params, image = prepare(folder, header, netlist, vcar)
     sensitivity = model_sensitivity(image, params, folder)
     report("model_sensitivity_mv_per_ff", sensitivity)
 
-    # the whole model, then the amplifier's noise alone
-    quiet = dict(values, lpf_noise_v=0.0)
-    amp_params = write_parameters(folder / "amplifier.params", quiet)
-    segments = [(20.0, 0.0, 1), (NOISE_RECORD_MS * 1e3, 0.0, 0)]
-    spectra = {}
-    referred = {}
-    for label, path in (("all", params), ("amplifier", amp_params)):
-        progress(f"{NOISE_RECORD_MS:g} ms record, noise of {label}")
-        record = folder / f"record_{label}.txt"
-        run_model(image, path, segments, folder, f"noise_{label}", noise=True, record=record)
-        time_s, value = read_record(record, NOISE_SETTLE_MS * 1e-3)
-        frequency, spectra[label], density = noise_density(time_s, value)
-        referred[label] = density / (sensitivity * 1e-3) * 1e3
-        report(f"{label}_out_nv_rthz", density * 1e9)
-        report(f"{label}_rms_uv", float(np.std(value)) * 1e6)
-        report(f"{label}_in_af", referred[label])
-        record.unlink()
-    estimate = one(figures, "noise_af")
-    report("amplifier_against_estimate", referred["amplifier"] / estimate)
+    # channel estimate from .noise at the same point
+    progress("channel noise estimate from .noise")
+    channel = require(run_deck("channel_noise", CHANNEL_NOISE_DECK, folder, header, netlist),
+                      ["noise_af"], "channel_noise")
+    channel_estimate = one(channel, "noise_af")
+    if channel_estimate >= NOT_MEASURED_AF:
+        raise ModelError("channel_noise ran from a point off the working one")
 
-    # spectrum for the plot
+    # the whole model, then the amplifier's noise alone, with each pair of seeds
+    segments = [(20.0, 0.0, 1), (NOISE_RECORD_MS * 1e3, 0.0, 0)]
+    spectra = {"all": [], "amplifier": []}
+    referred = {"all": [], "amplifier": []}
+    for amp_seed, lpf_seed in NOISE_SEEDS:
+        seeded = dict(values, amp_seed=amp_seed, lpf_seed=lpf_seed)
+        paths = {"all": write_parameters(folder / f"all_{amp_seed}.params", seeded),
+                 "amplifier": write_parameters(folder / f"amplifier_{amp_seed}.params",
+                                               dict(seeded, lpf_noise_v=0.0))}
+        for label, path in paths.items():
+            progress(f"{NOISE_RECORD_MS:g} ms record, noise of {label}, seed {amp_seed}")
+            record = folder / f"record_{label}_{amp_seed}.txt"
+            run_model(image, path, segments, folder, f"noise_{label}_{amp_seed}", noise=True,
+                      record=record)
+            time_s, value = read_record(record, NOISE_SETTLE_MS * 1e-3)
+            frequency, spectrum, density = noise_density(time_s, value)
+            spectra[label].append(spectrum)
+            referred[label].append(density / (sensitivity * 1e-3) * 1e3)
+            report(f"{label}_in_af_seed{amp_seed}", referred[label][-1])
+            record.unlink()
+
+    # mean and scatter over the seeds
+    for label in ("all", "amplifier"):
+        mean, least, greatest, spread = seed_spread(referred[label])
+        report(f"{label}_in_af", mean)
+        report(f"{label}_in_af_min", least)
+        report(f"{label}_in_af_max", greatest)
+        report(f"{label}_in_af_spread_pct", spread)
+        report(f"{label}_out_nv_rthz", mean * 1e-3 * sensitivity * 1e-3 * 1e9)
+    estimate = one(figures, "noise_af")
+    report("amplifier_against_estimate", np.mean(referred["amplifier"]) / estimate)
+    report("channel_estimate_af", channel_estimate)
+    report("all_against_channel_estimate", np.mean(referred["all"]) / channel_estimate)
+    report("seeds", len(NOISE_SEEDS))
+
+    # mean spectrum for the plot
     with open(folder / "model_spectrum.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["frequency_hz", "all_v2_per_hz", "amplifier_v2_per_hz",
                          f"estimate_v_rthz={estimate * 1e-3 * sensitivity * 1e-3:.6g}",
                          f"corner={os.environ.get('SIGNOFF_CORNER', '')}"])
-        for row in zip(frequency, spectra["all"], spectra["amplifier"]):
+        for row in zip(frequency, np.mean(spectra["all"], axis=0),
+                       np.mean(spectra["amplifier"], axis=0)):
             writer.writerow([f"{item:.6g}" for item in row])
 
 

@@ -16,7 +16,8 @@ FIGURES = {
     "ca_window_v": [0.049], "ca_offset_v": [0.00049], "ca_imbalance_ff": [25.0],
     "noise_af": [0.22], "out_noise_nv": [400.0],
     "chop_loss_pct": [0.2],
-    "dc_gain": [0.98], "f0_khz": [10.0], "q": [0.7], "out_offset_mv": [0.5], "out_noise_uv": [100.0],
+    "dc_gain": [0.98], "f0_khz": [10.0], "q": [0.7], "out_offset_mv": [0.5],
+    "baseband_noise_nv": [300.0],
 }
 
 
@@ -79,7 +80,7 @@ def test_parameters_give_known_values():
     assert values["lpf_f0_hz"] == pytest.approx(10e3)
     assert values["lpf_offset_v"] == pytest.approx(0.5e-3)
     assert values["amp_noise_v"] == pytest.approx(400e-9 / math.cos(lag))
-    assert values["lpf_noise_v"] == pytest.approx(100e-6 / math.sqrt(math.pi / 2 * 10e3 * 0.7) / 0.98)
+    assert values["lpf_noise_v"] == pytest.approx(300e-9 / 0.98)
 
 
 def test_a_phase_lead_beyond_the_high_pass_fails():
@@ -222,7 +223,11 @@ def test_low_pass_noise_reaches_the_output_at_its_density(icarus, tmp_path):
                     noise=True, record=record)
     time_s, value = model.read_record(record, 2e-3)
     _, _, density = model.noise_density(time_s, value)
-    assert density == pytest.approx(KNOWN["lpf_noise_v"] * KNOWN["lpf_gain"], rel=0.15)
+
+    # half the power passes only while a switch is closed, 0.79 of the time
+    closed = 2 * (model.WINDOW[1] - model.WINDOW[0]) / (2 * model.HALF_PERIOD)
+    expected = KNOWN["lpf_noise_v"] * KNOWN["lpf_gain"] * math.sqrt((1 / closed + 1) / 2)
+    assert density == pytest.approx(expected, rel=0.1)
 
 
 def test_spice_run_passes_stepping_warnings_and_fails_on_aborts(tmp_path, monkeypatch):
@@ -250,3 +255,24 @@ def test_spice_run_passes_stepping_warnings_and_fails_on_aborts(tmp_path, monkey
         monkeypatch.setattr(model.subprocess, "run", fake(text))
         with pytest.raises(model.ModelError):
             model.run_spice(deck, tmp_path)
+
+
+def test_seed_spread_has_the_known_figures_in_either_order():
+    for values in ([0.5, 0.6, 0.7], [0.7, 0.5, 0.6]):
+        mean, least, greatest, spread = model.seed_spread(values)
+        assert mean == pytest.approx(0.6)
+        assert (least, greatest) == (0.5, 0.7)
+        assert spread == pytest.approx(0.1 / 0.6 * 100)
+
+
+@pytest.mark.parametrize("values", [[], [0.5, float("nan")]])
+def test_seed_spread_of_missing_or_garbled_figures_fails(values):
+    with pytest.raises(model.ModelError):
+        model.seed_spread(values)
+
+
+def test_noise_records_use_distinct_fixed_seeds():
+    pairs = model.NOISE_SEEDS
+    assert len(pairs) >= 3
+    assert len({amp for amp, _ in pairs}) == len(pairs)
+    assert len({lpf for _, lpf in pairs}) == len(pairs)
