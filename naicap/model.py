@@ -490,6 +490,7 @@ def run_noise():
         writer = csv.writer(handle)
         writer.writerow(["frequency_hz", "all_v2_per_hz", "amplifier_v2_per_hz",
                          f"estimate_v_rthz={estimate * 1e-3 * sensitivity * 1e-3:.6g}",
+                         f"channel_v_rthz={channel_estimate * 1e-3 * sensitivity * 1e-3:.6g}",
                          f"corner={os.environ.get('SIGNOFF_CORNER', '')}"])
         for row in zip(frequency, np.mean(spectra["all"], axis=0),
                        np.mean(spectra["amplifier"], axis=0)):
@@ -550,9 +551,14 @@ def plot(kind, folder, target):
                                 label=f"model, {header['corner']}")
             axis.axhline(float(header["estimate_v_rthz"]) * 1e9, color=line.get_color(),
                          linestyle="--", linewidth=1)
+            if "channel_v_rthz" in header:
+                axis.axhline(float(header["channel_v_rthz"]) * 1e9, color=line.get_color(),
+                             linestyle=":", linewidth=1)
         axis.set_xlabel("frequency (Hz)")
         axis.set_ylabel("output noise (nV/rtHz)")
-        axis.set_title("Model output noise, 100 ms; dashed: amplifier .noise estimate")
+        axis.set_title(f"Model output noise, 100 ms, mean of {len(NOISE_SEEDS)} seeds\n"
+                       "dashed: amplifier .noise at the carrier, dotted: channel estimate",
+                       fontsize=9)
     else:
         for header, data in read_spectra(folder, "model_linearity.csv"):
             axis.plot(data[:, 0], data[:, 2], marker=".", label=header["corner"])
