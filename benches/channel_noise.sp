@@ -27,7 +27,7 @@ cl2p lp 0 2p
 cl2n ln 0 2p
 
 * one low-pass resistor alone for the 4kTR check, and the temperature in kelvin
-xrt rt 0 0 rhigh w=0.5e-6 l=40e-6 b=16 m=1
+xrt rt 0 0 rhigh w=0.5e-6 l=40e-6 b=15 m=1
 irt 0 rt dc 0 ac 1
 btemp tk 0 v=temper+273.15
 

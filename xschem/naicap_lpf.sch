@@ -147,8 +147,8 @@ N 500 1220 660 1220 {}
 N 660 1220 820 1220 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 200 0 0 {name=MBT l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 320 0 0 {name=MBB l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} -380 0 3 0 {name=R1P w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=16 m=1}
-C {sg13g2_pr/rhigh.sym} -180 0 3 0 {name=R2P w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=16 m=1}
+C {sg13g2_pr/rhigh.sym} -380 0 3 0 {name=R1P w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=15 m=1}
+C {sg13g2_pr/rhigh.sym} -180 0 3 0 {name=R2P w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=15 m=1}
 C {sg13g2_pr/cap_cmim.sym} 0 -120 3 0 {name=C1P model=cap_cmim w=19.75e-6 l=19.75e-6 m=18 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -100 80 0 0 {name=C2P model=cap_cmim w=19.75e-6 l=19.75e-6 m=8 spiceprefix=X}
 C {capa.sym} 0 80 0 0 {name=CWP m=1 value=5f}
@@ -162,8 +162,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 640 200 0 0 {name=MTP2 l=2u w=4u ng=1 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 320 0 0 {name=MSP2 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MTP3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 320 0 0 {name=MSP3 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} -380 800 3 0 {name=R1N w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=16 m=1}
-C {sg13g2_pr/rhigh.sym} -180 800 3 0 {name=R2N w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=16 m=1}
+C {sg13g2_pr/rhigh.sym} -380 800 3 0 {name=R1N w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=15 m=1}
+C {sg13g2_pr/rhigh.sym} -180 800 3 0 {name=R2N w=0.5e-6 l=40e-6 model=rhigh body=VSS spiceprefix=X b=15 m=1}
 C {sg13g2_pr/cap_cmim.sym} 0 680 3 0 {name=C1N model=cap_cmim w=19.75e-6 l=19.75e-6 m=18 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -100 880 0 0 {name=C2N model=cap_cmim w=19.75e-6 l=19.75e-6 m=8 spiceprefix=X}
 C {capa.sym} 0 880 0 0 {name=CWN m=1 value=5f}
@@ -237,8 +237,8 @@ C {lab_pin.sym} -560 540 0 0 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -560 1220 0 0 {name=l43 sig_type=std_logic lab=VSS}
 T {MBT, MBB: composite diode, VR at} -960 380 0 0 0.15 0.15 {}
 T {0.32 to 0.43 V over corners} -960 396 0 0 0.15 0.15 {}
-T {R1, R2: 2.2 Mohm, so the low-pass} -400 130 0 0 0.15 0.15 {}
-T {adds about 0.22 aF/rtHz at baseband} -400 146 0 0 0.15 0.15 {}
+T {R1, R2: 2.1 Mohm, so the low-pass} -400 130 0 0 0.15 0.15 {}
+T {adds about 0.21 aF/rtHz at baseband} -400 146 0 0 0.15 0.15 {}
 T {C1: 10.5 pF, bottom plate} -60 -240 0 0 0.15 0.15 {}
 T {on the low-impedance output} -60 -224 0 0 0.15 0.15 {}
 T {C2: 4.7 pF, C1 = 2.25 C2 sets} -260 190 0 0 0.15 0.15 {}
