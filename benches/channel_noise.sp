@@ -53,9 +53,15 @@ let fmax = 49 * fc
 let fck = fc / 1e3
 echo "carrier_khz = $&fck"
 echo "closed_fraction = $&duty"
+if duty < 0.5
+  set wrong = 1
+end
+if duty > 1
+  set wrong = 1
+end
 
 * amplifier's sensitivity at the carrier
-ac lin 1 100k 100k
+ac lin 1 $&fc $&fc
 let vperaf = mag(v(x1.xdut.cap) - v(x1.xdut.can)) / 10e3
 set vperaf = "$&vperaf"
 setplot previous
