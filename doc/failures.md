@@ -165,3 +165,13 @@ Each entry is a failure met while designing the channel, with its cause and the 
 **A signed error under a maximum.** The agreement row has only a maximum, so a model that read 4.8 % low passed it. The bench prints the error's magnitude as the row's figure and the signed error beside it.
 
 **The model's run and the logic's reset.** With naicap_ctrl in the channel bench, RST falls near 91 µs instead of 20 µs, and the model's run kept its 20 µs. The model bench now takes the release from the transistor run (`rst_release_us`).
+
+## Review of the signed-off channel
+
+**Readings taken on a falling output.** The channel bench read the +25 fF level 130 µs after RST fell, where the output still fell by 0.3 mV a period at tt. At slow_cold the low-pass's overshoot peaks about 120 µs after the release and then creeps back over 200 µs, so a rule that looks at two periods alone would also have passed a reading on that peak. The bench now reads 300 µs after the release and 250 µs after each step, and fails its figure when a reading's last two periods differ by more than 0.3 % of the step or 0.1 mV.
+
+**Overload windows with no room after the return.** Each shock had 300 µs to recover in, exactly the row's limit, so a return at 290 µs had one period in the band and a slow exit after the window went unseen. Each shock now has 400 µs, and a window that ends still moving counts as not recovered.
+
+**chgtol against the isolation diode.** chgtol 1e-12 halved the CPU of the channel runs, but at reltol 1e-3, or at 1e-4 with 200 ns steps, the overload run at slow_cold −20 °C stopped during the shock with "timestep too small" in the low-pass isolbox's substrate diode, and so did the early start-up run. reltol 1e-4 with chgtol 1e-12 and steps of at most 100 ns runs the overload through with the same recovery. At reltol 1e-3 the start without reset read 0.95 % instead of 0.10 %, so the restart and start-up benches stay at 1e-4.
+
+**The model's fixed feedback from the array alone.** The model took Cf at code 0 from the array bench, which leaves out what the rest of the amplifier adds, so its sensitivity fell 1 % too steeply over the code. The fixed part now comes from the charge amplifier's own windows at codes 0, 15 and 31, and the model bench compares both ends of the code.
