@@ -120,8 +120,9 @@ crossed: netlist layout gates
 model: python netlist layout gates
 	signoff sim signoff/naicap.toml model --corner tt,slow_cold,fast_hot -j 2 --out build/signoff/model
 
-# Long record on the model: 100 ms of output noise at each corner, against
-# the amplifier's .noise estimate. Its result is recorded in the datasheet.
+# Long records on the model: 100 ms of output noise at each corner for four
+# fixed seed pairs, against the channel noise bench's estimate. Its result is
+# recorded in the datasheet.
 model-noise: python netlist layout
 	signoff sim benches/long.toml model_noise --corner tt,slow_cold,fast_hot -j 2 --out build/signoff/model_noise
 	$(PYTHON) -m naicap.model plot-noise build/signoff/model_noise doc/model_noise.png

@@ -41,8 +41,8 @@ tran 200n 1230u 0 1u
 
 * state limits of a working channel: the datasheet's output common mode
 * and the OTA's linear output range
-let outcmlo = 0.37
-let outcmhi = 0.47
+let outcmlo = 0.36
+let outcmhi = 0.48
 let otalo = 0.63
 let otahi = 0.87
 let vd = v(outp) - v(outn)

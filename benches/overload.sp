@@ -3,12 +3,12 @@ naicap recovery from a +300 fF and a -300 fF sensor shock
 .include spice/naicap.spice
 .include benches/naicap_tb.spice
 .include benches/drive_sources.spice
-.option method=gear reltol=1e-4 chgtol=1e-12
-* At -20 C and reltol 1e-3, or with chgtol 1e-12 and 200 ns steps, ngspice
-* stopped during the shocks with "timestep too small" in the low-pass
-* isolation diode. reltol 1e-4 with chgtol 1e-12 and steps of at most
-* 100 ns runs through in half the CPU of reltol 1e-4 alone, with the same
-* recovery at slow_cold -20 C.
+.option method=gear reltol=1e-4 chgtol=1e-13
+* At -20 C and reltol 1e-3, or with chgtol 1e-12, ngspice stopped during
+* the shocks with "timestep too small" in the low-pass's isolation diode
+* (fast_hot even with 100 ns steps). reltol 1e-4 with chgtol 1e-13 and
+* steps of at most 100 ns runs through in three quarters of the CPU of
+* reltol 1e-4 alone, with the same recovery at slow_cold -20 C.
 
 * The sensor reads +25 fF, then +300 fF from 300 to 400 us and -300 fF from
 * 810 to 910 us. Each shock is followed by 400 us, so that a return at the

@@ -4,9 +4,10 @@ naicap start-up with naicap_ctrl, from a reset and with RSTN released early
 .include benches/naicap_tb.spice
 .include benches/drive_ctrl.spice
 .include build/flow/naicap_ctrl.spice
-.option method=gear reltol=1e-4 chgtol=1e-12
-* chgtol 1e-12 halves the CPU. At reltol 1e-3 the early start stopped
-* with "timestep too small" in the low-pass isolation diode at slow_cold.
+.option method=gear reltol=1e-4
+* The default chgtol stays: with chgtol 1e-12 the ramp and early starts
+* stopped at slow_cold with "timestep too small" in the low-pass's
+* isolation diode, at reltol 1e-3 and 1e-4 alike.
 
 * One start a run, chosen by startrun: the co-simulated logic runs once in
 * an ngspice session, so the start-up bench runs this deck three times.
@@ -33,13 +34,13 @@ set wr_vecnames
 if run = 0
   alter @vdd[pwl] = [ 0 $&vsup 1 $&vsup ]
   alter @v.x1.xdrive.vrstn[pwl] = [ 0 0 2u 0 2.01u $&vsup ]
-  tran 200n 400u 0 1u
+  tran 200n 400u
   wrdata normal.txt v(outp) v(outn)
 end
 
 * start from the ramp, RSTN released at 50 us
 if run = 1
-  tran 200n 500u 0 1u
+  tran 200n 500u
   wrdata ramp.txt v(outp) v(outn)
 end
 
@@ -49,7 +50,7 @@ if run = 2
   alter @v.x1.xdrive.vrstn[pwl] = [ 0 0 5u 0 5.01u $&vsup ]
   alter @v.x1.vphi1[pulse] = [ 0 $&vsup 101u 10n 10n 3.93u 10u ]
   alter @v.x1.vphi2[pulse] = [ 0 $&vsup 106u 10n 10n 3.93u 10u ]
-  tran 200n 600u 0 1u
+  tran 200n 600u
   wrdata early.txt v(outp) v(outn) v(x1.rst) v(x1.phi1)
 end
 .endc

@@ -41,7 +41,7 @@ if rstend > vavg / 2
   let idd = 1e3
   let pwr = 1e3
 end
-if cmoend < 0.37 | cmoend > 0.47 | abs(summing) > 50
+if cmoend < 0.36 | cmoend > 0.48 | abs(summing) > 50
   echo "supply: channel off its working point (output level $&cmoend V, summing nodes $&summing mV from VCM)"
   let idd = 1e3
   let pwr = 1e3

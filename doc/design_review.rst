@@ -263,7 +263,10 @@ The channel of commit a64f318 was run again as a designer and an integrator woul
      - Not fixed. Three resizings of the PMOS side (larger folding sources MPF, shorter output cascodes MPK, the cascode bias moved) raised the gain at 0.84 V at −20 °C from 69.4 to 73.0 dB, but at 85 °C the gain at 0.84 V stayed at or below 58.3 dB, and even the centre of the range reads 69.5 dB there, so resizing the top devices alone cannot reach 72 dB. The drawn sizes stay. The range that the channel uses was not narrowed by a faster dc feedback after RST in this work.
      - Project row ``ota_gain_range`` (OTA bench at slow_cold, −20 and 85 °C, gain with an output at 0.65 V and at 0.83 V, the range that the linearity bench sees there): best 67.8 dB at −20 °C and 54.2 dB at 85 °C against 72 dB, in ``signoff/pending``. The nonlinearity row reads at most 0.43 % (0.421 % at slow_cold −20 °C, 0.430 % at fast_hot −20 °C), above the aim of 0.4 %. At fast_hot −20 °C, with ample headroom, the five steps show a symmetric compression of 2 % at ±50 fF, which the dc feedback's own nonlinearity (E3) explains better than the OTA.
    * - F3
-     - LPF_PLACEHOLDER
+     - The headline noise was the amplifier's alone. The kit's rhigh makes its thermal noise (one 5.53 MΩ resistor gives 4kTR exactly), and the low-pass's two 5.05 MΩ resistors a side added about 0.30 aF/√Hz at baseband, referred to the input, as much as the amplifier. With the chopper's blank the channel read 0.36 to 0.52 aF/√Hz, over the specification's stretch level at slow_cold 85 °C.
+     - serious
+     - The low-pass has R1 = R2 = 2.1 MΩ with C1 = 10.5 pF and C2 = 4.7 pF a side (18 and 8 MIM units, 2.6 times the capacitance), a follower of 8/20 µm and sinks of 2/20 µm against flicker noise, at the same 4 µA. Gain ahead of the low-pass was weighed and not taken: half the Cf would swing the OTA outputs 0.1 V further on top of the reset step, past 0.63 to 0.87 V at slow_cold, halve the feedback factor and so need about twice the OTA's current to settle within the blank, and make one gain unit a 1.6 % step against the ±0.8 % budget. An attenuator after the chopper would need its own reference and current. The cost is area: the low-pass grows from about 20,100 to 43,600 µm² (estimate).
+     - Project row ``channel_noise`` (``benches/channel_noise.sp``, at most 0.5 aF/√Hz, every corner at −20 and 85 °C), an estimate that says so: the amplifier's .noise at the odd harmonics of the carrier weighted by the chopper's waveform (a factor of 1.100 to 1.103 from PHI1's timing, against 1/√0.788 = 1.126 for white noise), with the low-pass's and followers' .noise at 100 Hz to 1 kHz in quadrature, R1's share raised by the blank, one rhigh checked against 4kTR. 0.278 to 0.398 aF/√Hz on the schematic; the 0.35 aim is missed at 85 °C, where the amplifier alone gives 0.28 to 0.30 after the blank. The model's 100 ms records over four fixed seed pairs read 0.331 to 0.341 aF/√Hz at tt, slow_cold and fast_hot, within 0.96 to 1.03 of the estimate, with a spread of about 6 % between seeds.
    * - F4
      - In the channel bench at tt the +25 fF level was still falling in its window (49.09, 48.63 and 48.32 mV over the periods ending at 200, 210 and 220 µs), about +0.3 % on the sensitivity, and no check saw it. In the overload bench at slow_cold −20 °C the output entered the 1 % band about 40 µs before each window ended, so a slow exit after the window would have passed.
      - serious
@@ -290,7 +293,10 @@ The channel of commit a64f318 was run again as a designer and an integrator woul
      - The model's fixed feedback is now the array's step times the fixed units that the charge amplifier's own square-wave windows at codes 0, 15 and 31 give (``model_ca_tran.sp``): 49.4 units of 2.37 fF at tt, 1.75 fF more than the array alone. The model bench's transistor run is one ngspice session at GAIN = 15, 0 and 31, with RST on each change and each reading settled, and the model runs the same segments.
      - ``model_agreement`` at the mid code and the project row ``model_code_ends`` (at most 2 %) at both ends, every corner. At tt: +0.55 % at GAIN = 15, +0.82 % at 0 and +0.44 % at 31, a slope of 0.37 % over the code where it was about 1 %.
    * - F9
-     - LPF9_PLACEHOLDER
+     - With both chopper switches open the low-pass input had no dc path, so at the operating point OUTP started at 0.035 V (tt) and 0.011 V (slow_cold) and the output common mode took 60 to 130 µs to come up.
+     - minor
+     - An isolboxed NMOS diode MBR stacked on the low-pass's bias diode sets the IB pin at 0.63 to 0.80 V, and an NMOS MR of 0.5/20 µm from it to each input holds the open input near its rest level. MR conducts exponentially more as the input falls below that level and under about 1 nS near 0.75 V, so it takes no measurable gain (1.9420 against 1.9421 mV/fF at tt). The follower's own gate current limits how close the open input can sit.
+     - lpf bench prints ``open_out_cm_v`` (0.326 to 0.336 V with the inputs open, against 0.004 to 0.054 V before); the output common mode comes within 10 mV of its level in 45 µs at tt and 70 µs at slow_cold.
    * - F10
      - An OTA output failed a state check only within 0.1 V of a rail, and the output common mode could sit anywhere in 0.2 to 0.7 V, while the datasheet gives 0.37 to 0.47 V.
      - minor
@@ -306,3 +312,43 @@ The channel of commit a64f318 was run again as a designer and an integrator woul
      - minor
      - The CMFB sense devices, output sinks, CMFB tails and NMOS output cascodes are single-finger units interleaved ABBA between dummies, and the input pair is common-centroid over two rows (M1 M2 M2 M1 over M2 M1 M1 M2). The array's N-side bit 0 moved, so the two sides' fixed centroids sit 0.04 columns apart (8.61 and 8.57). The size notes give the operating point at 1.5 µA: pair 10.5 µA a side, tail 21 µA, output branch 1.5 µA, 31 µA in all.
      - ``signoff run signoff/naicap_ota.toml`` and ``signoff/naicap_cfarray.toml`` (DRC, LVS, the OTA's gain row, ``cfarray_unit_crossed`` caught).
+
+Cost of the sign-off
+--------------------
+
+The sign-off counts its cost in CPU, because CI may have 2 cores. Every change of simulator settings below was measured on one bench at one point against the old settings and against a run at tight tolerances (reltol 1e-4 with the default chgtol of 1e-14 C and 200 ns steps, or tighter), and a setting was kept only where the bench's figures stayed within its own resolution. CPU times were read on this 8-core machine with other runs beside them, and the same run repeated on a loaded machine scatters by 10 to 20 %, so they are ratios to hold loosely.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - Bench and point
+     - Settings
+     - CPU and figures
+   * - channel bench of commit a64f318 at tt, 420 µs with naicap_ctrl
+     - reltol 1e-3 (old); tight: reltol 1e-4, chgtol 1e-16
+     - old 89 s, 8089 timepoints, 1048 rejected, 1.92904 mV/fF; tight 367 s, 1.92821 mV/fF
+   * -
+     - chgtol 1e-12
+     - 45 s, 5194 timepoints, 2 rejected, 1.92895 mV/fF
+   * -
+     - chgtol 1e-12 and trap, or reltol 2e-3
+     - 50 s and 44 s, no gain worth the change
+   * -
+     - chgtol 1e-12 with steps of at most 400 ns or 1 µs
+     - 34 and 30 s, 1.92982 and 1.92988 mV/fF, 0.09 % above the tight run
+   * - trim point at tt, 1.08 V, −20 °C
+     - old; chgtol 1e-12 with 400 ns, 1 µs and 2 µs steps; tight (reltol 1e-4, 200 ns)
+     - old 137 s, held sensitivity 1.9836 mV/fF, offset 0.3497 fF; new settings 64 to 79 s, 1.9841 mV/fF, 0.3497 fF, the same codes; tight 1.9823 mV/fF, 0.3497 fF
+   * - overload at slow_cold −20 °C, 1.32 ms
+     - reltol 1e-4 (old); the same with chgtol 1e-12 and 100 ns steps
+     - 405 s against 191 s, recovery 257.45 µs in both, reading 45.98 against 46.01 mV. reltol 1e-3, chgtol 1e-12 or 1e-13 with 200 ns steps, trap, gmin 1e-15 and rshunt 1e15 each stopped in the low-pass's isolation diode during the shock.
+   * - restart at slow_cold
+     - reltol 1e-3 with chgtol 1e-12; reltol 1e-4 with chgtol 1e-12, 200 ns and 1 µs steps
+     - at 1e-3 the start without reset read 0.95 % against 0.10 %; at 1e-4 235 s and 195 s, reading 0.110 and 0.101 % (norst) and 0.455 and 0.441 % (displaced), against 0.101 and 0.449 % in the sign-off of commit bdad562
+   * - start-up at slow_cold
+     - chgtol 1e-12 at reltol 1e-3 and 1e-4
+     - stopped in the low-pass's isolation diode in the ramp or the early start, so the start-up bench keeps the default chgtol
+   * - model's square-wave block run at tt
+     - chgtol 1e-12 with 100 ns steps against 20 ns steps
+     - 26 s against 65 s, windows within 0.01 %

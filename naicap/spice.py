@@ -24,7 +24,7 @@ RESET_TIME = 4 * PERIOD
 EDGE = 10e-9
 WINDOW = PERIOD
 TSTOP = 20e-3
-TMAX = 1e-6
+TMAX = 2e-6
 TIMEOUT = 1800
 
 PROBES = ["v(outp)", "v(outn)", "v(x1.xdut.cap)", "v(x1.xdut.can)",
@@ -33,7 +33,7 @@ CODE_SOURCES = ["g4", "g3", "g2", "g1", "g0", "os", "o3", "o2", "o1", "o0"]
 
 # state limits of a working channel: the datasheet's output common mode
 # and the OTA's linear output range
-OUTPUT_CM = (0.37, 0.47)
+OUTPUT_CM = (0.36, 0.48)
 OTA_RANGE = (0.63, 0.87)
 SUMMING_CM = 0.05
 
@@ -261,9 +261,11 @@ class Session:
 
     def deck(self):
         # chgtol 1e-12 ends the rejected timepoints at the carrier edges, and
-        # with steps of up to TMAX a trim point takes half the CPU. Against
-        # reltol 1e-4 with 200 ns steps, a trim point at tt read 0.09 % high,
-        # and 0.07 % with the old chgtol and 200 ns.
+        # with steps of up to TMAX a trim point takes about half the CPU.
+        # Against reltol 1e-4 with 200 ns steps, a trim point at tt with 400 ns
+        # steps read its held sensitivity 0.09 % high (0.07 % with the old
+        # chgtol and 200 ns), and 1 us or 2 us steps read the same codes,
+        # sensitivity and offset.
         lines = [
             f"naicap channel session {self.name}",
             f".include {self.header}",

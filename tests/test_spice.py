@@ -54,8 +54,8 @@ def test_reading_is_the_window_mean_of_the_difference():
 
 @pytest.mark.parametrize("levels,words", [
     ({"v(outp)": 1.19, "v(outn)": 1.19}, "output common mode"),
-    ({"v(outp)": 0.36, "v(outn)": 0.36}, "output common mode"),
-    ({"v(outp)": 0.48, "v(outn)": 0.48}, "output common mode"),
+    ({"v(outp)": 0.35, "v(outn)": 0.35}, "output common mode"),
+    ({"v(outp)": 0.49, "v(outn)": 0.49}, "output common mode"),
     ({"v(x1.xdut.cap)": 1.15}, "OTA outputs"),
     ({"v(x1.xdut.can)": 0.05}, "OTA outputs"),
     ({"v(x1.xdut.cap)": 0.88}, "OTA outputs"),

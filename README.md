@@ -1,6 +1,6 @@
 # naicap
 
-naicap is an always-on readout channel for a capacitive MEMS accelerometer, built as a hard analog macro on IHP SG13G2 for a microcontroller platform. It turns the difference of two sensor capacitances into a differential dc voltage of 2 mV/fF and draws under 60 µA from a 1.08 to 1.32 V supply. A gain and an offset code, chosen once in production by the trim in `naicap/trim.py`, make every die read alike.
+naicap is an always-on readout channel for a capacitive MEMS accelerometer, built as a hard analog macro on IHP SG13G2 for a microcontroller platform. It turns the difference of two sensor capacitances into a differential dc voltage of 2 mV/fF with an input-referred noise of NOISE_RANGE aF/√Hz at baseband, and draws under 60 µA from a 1.08 to 1.32 V supply. A gain and an offset code, chosen once in production by the trim in `naicap/trim.py`, make every die read alike.
 
 ```
            CAR 100 kHz, 0.45/1.05 V                         PHI1 PHI2
@@ -13,11 +13,11 @@ naicap is an always-on readout channel for a capacitive MEMS accelerometer, buil
                                  | Ccm and offset array  |<- GAIN[4:0] OSIGN        +------------+
                                  +-----------------------+   OFS[3:0] RST
                                                                   ^
-             RSTN, SCLK, SDI, CSN, PHI1 ---------------------> naicap_ctrl
+             RSTN, SCLK, SDI, CSN, PHI1 ---------------------> naicap_ctrl ---> SDO
              IBIAS 1 uA -> naicap_bias -> OTA, dc feedback, low-pass     VCM 0.75 V -> CMFB
 ```
 
-The charge amplifier's feedback capacitor (Cf = 115.2 fF + 2.36 fF × GAIN at tt, extracted) sets the gain, and MOSFETs in deep subthreshold across it hold its dc point. Their gates are biased by a replica from the bias current, referred to the soft minimum of the two ends, so the feedback conducts alike in both directions and the channel recovers from an overload in a few hundred microseconds. A 1 pF capacitor from the inverted carrier to each input cancels the carrier's common mode. The chopper demodulates the 100 kHz square wave, and a 10 kHz Sallen-Key low-pass leaves the dc level. The control logic naicap_ctrl (`rtl/naicap_ctrl.sv`) takes the codes as a 10-bit serial frame, carries them into the chopper clock's domain with a 5-bit Gray count of frames, and holds the channel's reset from power-up and for 4 carrier periods after each new frame. The datasheet in `doc/datasheet.md` has the pins, conditions, serial timing and block details.
+The charge amplifier's feedback capacitor (Cf = 115.2 fF + 2.36 fF × GAIN at tt, extracted) sets the gain, and MOSFETs in deep subthreshold across it hold its dc point. Their gates are biased by a replica from the bias current, referred to the soft minimum of the two ends, so the feedback conducts alike in both directions and the channel recovers from an overload in a few hundred microseconds. A 1 pF capacitor from the inverted carrier to each input cancels the carrier's common mode. The chopper demodulates the 100 kHz square wave, and a 10 kHz Sallen-Key low-pass leaves the dc level. The control logic naicap_ctrl (`rtl/naicap_ctrl.sv`) takes the codes as an 11-bit serial write frame that begins with a command bit, refuses a write of any other length with a flag, reads the codes in use and the flag back on SDO, carries the codes into the chopper clock's domain, and holds the channel's reset from power-up and for 4 carrier periods after each new write. The datasheet in `doc/datasheet.md` has the pins, conditions, serial timing and block details.
 
 ## Results
 

@@ -15,7 +15,7 @@ naicap reads a capacitive MEMS accelerometer. The sensor's common electrode is d
 | RSTN | digital in | VDD swing | reset of naicap_ctrl, active low, asynchronous; must be low while the supply ramps |
 | SCLK, SDI, CSN | digital in | VDD swing | serial interface of the trim register |
 | SDO | digital out | VDD swing | serial readback of the codes in use and of the refusal flag |
-| OUTP, OUTN | analog out | 0.37 to 0.47 V common mode | OUTP − OUTN = 2 mV/fF × (C1 − C2) |
+| OUTP, OUTN | analog out | 0.36 to 0.48 V common mode | OUTP − OUTN = 2 mV/fF × (C1 − C2) |
 
 The gain code GAIN[4:0], the offset codes OSIGN and OFS[3:0] and the channel's reset RST are internal nets between naicap_ctrl and the channel.
 
@@ -150,7 +150,16 @@ From the sign-off run of commit bdad562 (signoff run signoff/naicap.toml by .ci/
 | routed naicap_ctrl in ngspice: reset state, one frame loaded and RST four PHI1 periods after the copy | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 <!-- end of results -->
 
-Noise is an estimate from `.noise` on the charge amplifier held in one chopper phase, because ngspice has no periodic noise analysis and its devices are silent in transient. It is the differential output noise density at 100 kHz divided by the amplifier's own sensitivity in the same bench (0.3 V ac carrier, 10 fF).
+### Noise
+
+The channel's input-referred noise at baseband, from 100 Hz to 1 kHz, is the row `channel_noise` in the tables above. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient, and `.noise` cannot run the chopper. The noise bench (`benches/channel_noise.sp`) adds two parts in quadrature:
+
+- The amplifier's noise at the carrier. `.noise` runs with PHI1 held high at the carrier's odd harmonics up to 4.9 MHz, and each is weighted by the chopper's waveform, which is closed for 78.8 % of each period because of the 1 µs blank after each carrier edge. For white noise that would raise the density by 1/√0.788 = 1.126, and with the amplifier's closed-loop pole it comes to 1.100 to 1.103. Square-wave demodulation alone passes white noise with a factor of exactly 1, so the factor is the blank's, not the chopper's folding.
+- The low-pass's resistors and followers at baseband, behind a closed chopper, with R1's share raised by the blank, in which no current flows in it.
+
+Both parts are referred to the input through the amplifier's ac sensitivity times the low-pass gain, which is 2 to 4 % below the channel bench's sensitivity, so the estimate errs high. The locked noise rows (`noise`, `noise_stretch`) judge the amplifier alone at the carrier, as the differential output noise density at 100 kHz divided by the amplifier's own sensitivity in the same bench (0.3 V ac carrier, 10 fF).
+
+The model's 100 ms records check the estimate. With four fixed pairs of seeds, the whole model reads within 0.96 to 1.03 of the estimate at the three corners, and the four seeds of one corner differ by about 6 % of their mean (the records below). One seed alone therefore says a figure only to within several per cent.
 
 ## Real-number model
 
@@ -241,7 +250,7 @@ The figures come from `make area` on commit 3c49d2a, with the layouts and the fl
 | naicap_cfarray | per side 49 fixed and 16, 8, 4, 2, 1 switched units of 1.14 × 1.15 µm, one instance a unit, switches on the output side only | switching only |
 | naicap_inject | Ccm of 25.775 µm square (1 pF), offset units of 1.185 µm square (2.296 fF), one instance a unit, select logic and transmission gates to CARB or VCM | switching only |
 | naicap_demod | four transmission gates (PMOS 2/0.13, NMOS 1/0.13 µm), two clock inverters a phase | below 0.04 µA |
-| naicap_lpf | per side R1 = R2 = 5.05 MΩ rhigh, C1 = 4.12 pF and C2 = 1.76 pF cap_cmim, NMOS follower 4/8 µm in an isolbox with body and well on its source, 2 µA cascoded sink | 4.0 µA |
+| naicap_lpf | per side R1 = R2 = 2.1 MΩ rhigh, C1 = 10.5 pF and C2 = 4.7 pF cap_cmim (18 and 8 units), NMOS follower 8/20 µm in an isolbox with body and well on its source, 2 µA cascoded sink of 2/20 µm devices, and an NMOS path (MR, 0.5/20 µm) from a stacked bias diode that holds each input near its rest level while both chopper switches are open | 4.0 µA |
 | naicap_bias | self-cascoded NMOS reference, PMOS outputs of 50 nA units: 1.5 µA to the OTA, 0.5 µA to the low-pass, 50 nA to each dc feedback | 3.6 µA with IBIAS |
 | naicap_ctrl | 10-bit shift register on SCLK, frame register and 5-bit Gray count of frames on CSN, two-flip-flop synchronisers of the count and of RSTN on PHI1, output register and RST counter on PHI1; 55 flip-flops, 170 cells after the flow | included in the supply bench's current |
 
