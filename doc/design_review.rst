@@ -295,8 +295,8 @@ The channel of commit a64f318 was run again as a designer and an integrator woul
    * - F9
      - With both chopper switches open the low-pass input had no dc path, so at the operating point OUTP started at 0.035 V (tt) and 0.011 V (slow_cold) and the output common mode took 60 to 130 µs to come up.
      - minor
-     - An isolboxed NMOS diode MBR stacked on the low-pass's bias diode sets the IB pin at 0.63 to 0.80 V, and an NMOS MR of 0.5/20 µm from it to each input holds the open input near its rest level. MR conducts exponentially more as the input falls below that level and under about 1 nS near 0.75 V, so it takes no measurable gain (1.9420 against 1.9421 mV/fF at tt). The follower's own gate current limits how close the open input can sit.
-     - lpf bench prints ``open_out_cm_v`` (0.326 to 0.336 V with the inputs open, against 0.004 to 0.054 V before); the output common mode comes within 10 mV of its level in 45 µs at tt and 70 µs at slow_cold.
+     - Not fixed. A path was built and taken out again: an isolboxed NMOS diode stacked on the low-pass's bias diode set a rest level, and an NMOS of 0.5/20 µm from it to each input held the open input there (output 0.33 V at once, within 10 mV of its level in 45 to 70 µs, no gain cost). With it, every supply-ramp start at slow_cold (the start-up bench's ramp and the restart bench's start without reset) stopped with "timestep too small" in the follower's isolation diode at every setting tried, including the start-up bench's old reltol 1e-4. The operating point at 0 V of supply put the followers' gates near 0.8 V through that path, fed by the bench's 1 µA into IBIAS. Without the path the same runs pass. Every session now takes its first reading no sooner than 130 µs after it starts, by which the common mode has come up.
+     - The trim, channel and supply benches' state checks on the output common mode (0.36 to 0.48 V) at every reading.
    * - F10
      - An OTA output failed a state check only within 0.1 V of a rail, and the output common mode could sit anywhere in 0.2 to 0.7 V, while the datasheet gives 0.37 to 0.47 V.
      - minor

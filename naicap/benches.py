@@ -36,12 +36,15 @@ TWO_DIE_RATIO = 1.005
 # From there a reading is held until its last two carrier periods agree
 # (spice.Channel), which at slow_cold came within 0.2 % of a 400 us run.
 # A reading that starts near its final value (trimmed codes) has no such
-# overshoot and is taken sooner. The staircase climbs in equal steps, so
-# the part of each step not yet settled is the same at every level and the
-# line fit takes it up as an offset; its first level comes from zero, twice
-# as far, so it gets longer, and every level is held to 0.1 %.
+# overshoot and is taken sooner after a code change, but never sooner than
+# 130 us after a session starts, because the output's common mode comes up
+# from the low-pass's open input in 60 to 130 us. The staircase climbs in
+# equal steps, so the part of each step not yet settled is the same at every
+# level and the line fit takes it up as an offset; its first level comes
+# from zero, twice as far, so it gets longer, and every level is held to
+# 0.1 %.
 FROM_ZERO = dict(settle_first=130e-6, settle_step=130e-6, settle_reset=130e-6)
-NEAR_ZERO = dict(settle_first=80e-6, settle_step=130e-6, settle_reset=80e-6)
+NEAR_ZERO = dict(settle_first=130e-6, settle_step=130e-6, settle_reset=80e-6)
 STAIRCASE = dict(settle_first=250e-6, settle_step=130e-6, settle_reset=130e-6, settled=1e-3)
 LONG = dict(settle_first=390e-6, settle_step=400e-6, settle_reset=360e-6)
 

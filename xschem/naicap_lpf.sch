@@ -8,12 +8,10 @@ C {ipin.sym} -500 0 0 0 {name=p1 lab=INP}
 C {ipin.sym} -500 800 0 0 {name=p2 lab=INN}
 C {opin.sym} 1000 80 0 0 {name=p3 lab=OUTP}
 C {opin.sym} 1000 880 0 0 {name=p4 lab=OUTN}
-C {ipin.sym} -960 -40 0 0 {name=p5 lab=IB}
+C {ipin.sym} -960 120 0 0 {name=p5 lab=IB}
 C {iopin.sym} -960 -260 0 1 {name=p6 lab=VDD}
 C {iopin.sym} -960 420 0 1 {name=p7 lab=VSS}
-N -500 0 -440 0 {}
-N -440 0 -410 0 {}
-N -440 0 -440 50 {}
+N -500 0 -410 0 {}
 N -350 0 -280 0 {}
 N -280 0 -210 0 {}
 N -280 0 -280 -120 {}
@@ -62,12 +60,7 @@ N 500 80 520 80 {}
 N 520 80 660 80 {}
 N 660 80 820 80 {}
 N 820 80 1000 80 {}
-N -960 -40 -860 -40 {}
-N -860 -40 -780 -40 {}
-N -780 -40 -780 10 {}
-N -860 -40 -860 40 {}
-N -860 40 -820 40 {}
-N -780 70 -780 120 {}
+N -960 120 -860 120 {}
 N -860 120 -780 120 {}
 N -780 120 -780 170 {}
 N -860 120 -860 200 {}
@@ -86,9 +79,7 @@ N 340 420 500 420 {}
 N 500 420 660 420 {}
 N 660 420 820 420 {}
 N -960 -260 120 -260 {}
-N -500 800 -440 800 {}
-N -440 800 -410 800 {}
-N -440 800 -440 850 {}
+N -500 800 -410 800 {}
 N -350 800 -280 800 {}
 N -280 800 -210 800 {}
 N -280 800 -280 680 {}
@@ -177,38 +168,23 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 640 1000 0 0 {name=MTN2 l=2u w=4u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1120 0 0 {name=MSN2 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MTN3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1120 0 0 {name=MSN3 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 40 0 0 {name=MBR l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/isolbox.sym} -700 100 0 0 {name=DIR model=isolbox l=24u w=12u spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -460 80 0 0 {name=MRP l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -460 880 0 0 {name=MRN l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_wire.sym} -780 120 0 0 {name=l44 sig_type=std_logic lab=VR}
-C {lab_pin.sym} -780 40 0 1 {name=l45 sig_type=std_logic lab=VR}
-C {lab_pin.sym} -700 40 0 1 {name=l46 sig_type=std_logic lab=VR}
-C {lab_pin.sym} -700 100 0 1 {name=l47 sig_type=std_logic lab=VR}
-C {lab_pin.sym} -700 160 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -480 80 0 0 {name=l49 sig_type=std_logic lab=IB}
-C {lab_pin.sym} -440 110 0 1 {name=l50 sig_type=std_logic lab=IB}
-C {lab_pin.sym} -440 80 0 1 {name=l51 sig_type=std_logic lab=VR}
-C {lab_pin.sym} -480 880 0 0 {name=l52 sig_type=std_logic lab=IB}
-C {lab_pin.sym} -440 910 0 1 {name=l53 sig_type=std_logic lab=IB}
-C {lab_pin.sym} -440 880 0 1 {name=l54 sig_type=std_logic lab=VR}
 C {lab_wire.sym} -280 0 0 0 {name=l1 sig_type=std_logic lab=XP}
 C {lab_wire.sym} -100 0 0 0 {name=l2 sig_type=std_logic lab=YP}
-C {lab_pin.sym} 300 200 0 0 {name=l3 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 300 200 0 0 {name=l3 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 340 200 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 300 320 0 0 {name=l5 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 300 320 0 0 {name=l5 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 340 320 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 460 200 0 0 {name=l7 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 460 200 0 0 {name=l7 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 500 200 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 460 320 0 0 {name=l9 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 460 320 0 0 {name=l9 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 500 320 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 200 0 0 {name=l11 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 620 200 0 0 {name=l11 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 660 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 320 0 0 {name=l13 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 620 320 0 0 {name=l13 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 660 320 0 1 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 780 200 0 0 {name=l15 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 780 200 0 0 {name=l15 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 820 200 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 780 320 0 0 {name=l17 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 780 320 0 0 {name=l17 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 820 320 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 340 260 0 0 {name=l19 sig_type=std_logic lab=SP}
 C {lab_wire.sym} -780 260 0 0 {name=l20 sig_type=std_logic lab=SB}
@@ -216,27 +192,27 @@ C {lab_pin.sym} -780 200 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -780 320 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -280 800 0 0 {name=l23 sig_type=std_logic lab=XN}
 C {lab_wire.sym} -100 800 0 0 {name=l24 sig_type=std_logic lab=YN}
-C {lab_pin.sym} 300 1000 0 0 {name=l25 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 300 1000 0 0 {name=l25 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 340 1000 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 300 1120 0 0 {name=l27 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 300 1120 0 0 {name=l27 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 340 1120 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 460 1000 0 0 {name=l29 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 460 1000 0 0 {name=l29 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 500 1000 0 1 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 460 1120 0 0 {name=l31 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 460 1120 0 0 {name=l31 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 500 1120 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 1000 0 0 {name=l33 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 620 1000 0 0 {name=l33 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 660 1000 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 1120 0 0 {name=l35 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 620 1120 0 0 {name=l35 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 660 1120 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 780 1000 0 0 {name=l37 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 780 1000 0 0 {name=l37 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 820 1000 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 780 1120 0 0 {name=l39 sig_type=std_logic lab=VR}
+C {lab_pin.sym} 780 1120 0 0 {name=l39 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 820 1120 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 340 1060 0 0 {name=l41 sig_type=std_logic lab=SN}
 C {lab_pin.sym} -560 540 0 0 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -560 1220 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {MBT, MBB: composite diode, VR at} -960 380 0 0 0.15 0.15 {}
-T {0.32 to 0.43 V over corners} -960 396 0 0 0.15 0.15 {}
+T {MBT, MBB: composite diode for IB,} -960 380 0 0 0.15 0.15 {}
+T {pin 0.32 to 0.43 V over corners} -960 396 0 0 0.15 0.15 {}
 T {R1, R2: 2.1 Mohm, so the low-pass} -400 130 0 0 0.15 0.15 {}
 T {adds about 0.21 aF/rtHz at baseband} -400 146 0 0 0.15 0.15 {}
 T {C1: 10.5 pF, bottom plate} -60 -240 0 0 0.15 0.15 {}
@@ -250,9 +226,3 @@ T {DI: p-well and its n-well ring on the} 30 250 0 0 0.15 0.15 {}
 T {output, isolated from the substrate} 30 266 0 0 0.15 0.15 {}
 T {sink, 4 x IB, the long bottom device} 340 370 0 0 0.15 0.15 {}
 T {keeps its flicker noise low} 340 386 0 0 0.15 0.15 {}
-T {MBR: IB at VR plus a follower's Vgs,} -960 -150 0 0 0.15 0.15 {}
-T {the input's rest level} -960 -134 0 0 0.15 0.15 {}
-T {MR: dc path while both chopper} -560 160 0 0 0.15 0.15 {}
-T {switches are open; it feeds the} -560 176 0 0 0.15 0.15 {}
-T {follower's gate leakage from IB and} -560 192 0 0 0.15 0.15 {}
-T {stays under 1 nS at the signal} -560 208 0 0 0.15 0.15 {}

@@ -163,7 +163,7 @@ The model's 100 ms records check the estimate. With four fixed pairs of seeds, t
 
 ## Real-number model
 
-`model/naicap_model.sv` is a real-number model of the channel for Icarus. It carries the charge amplifier's gain from the Cf code, its dc feedback's high-pass and its phase at the carrier, the offset of the sensor and of the injection code, the OTA's output range, the chopper with its loss and blank, the Sallen-Key low-pass with its two capacitor nodes, and the noise of the amplifier and of the low-pass resistors as fixed-seed sequences. The model bench takes every parameter from block runs at the point's corner, runs the model and the transistor channel with the same codes and the same RST release, and prints the difference of their sensitivities (`model.sensitivity_error_pct`). Its figures at the three corners are in the tables above.
+`model/naicap_model.sv` is a real-number model of the channel for Icarus. It carries the charge amplifier's gain from the Cf code, its dc feedback's high-pass and its phase at the carrier, the offset of the sensor and of the injection code, the OTA's output range, the chopper with its loss and blank, the Sallen-Key low-pass with its two capacitor nodes, and the noise of the amplifier and of the low-pass resistors as fixed-seed sequences. The model bench takes every parameter from block runs at the point's corner, the fixed part of the feedback from the charge amplifier's own windows at GAIN = 0, 15 and 31. It then runs the transistor channel in one ngspice session at GAIN = 15, 0 and 31, each at +25 and −25 fF with RST for 4 carrier periods on each change and each reading settled, runs the model through the same segments, and prints the difference of their sensitivities at the mid code (`model.sensitivity_error_pct`) and the worse of the two ends (`model.code_ends_error_pct`). Its figures at the three corners are in the tables above.
 
 The long records run on the model (`make model-noise` and `make model-linearity`, commit 954f766, parameters from block runs with the OTA and arrays extracted).
 
@@ -250,7 +250,7 @@ The figures come from `make area` on commit 3c49d2a, with the layouts and the fl
 | naicap_cfarray | per side 49 fixed and 16, 8, 4, 2, 1 switched units of 1.14 × 1.15 µm, one instance a unit, switches on the output side only | switching only |
 | naicap_inject | Ccm of 25.775 µm square (1 pF), offset units of 1.185 µm square (2.296 fF), one instance a unit, select logic and transmission gates to CARB or VCM | switching only |
 | naicap_demod | four transmission gates (PMOS 2/0.13, NMOS 1/0.13 µm), two clock inverters a phase | below 0.04 µA |
-| naicap_lpf | per side R1 = R2 = 2.1 MΩ rhigh, C1 = 10.5 pF and C2 = 4.7 pF cap_cmim (18 and 8 units), NMOS follower 8/20 µm in an isolbox with body and well on its source, 2 µA cascoded sink of 2/20 µm devices, and an NMOS path (MR, 0.5/20 µm) from a stacked bias diode that holds each input near its rest level while both chopper switches are open | 4.0 µA |
+| naicap_lpf | per side R1 = R2 = 2.1 MΩ rhigh, C1 = 10.5 pF and C2 = 4.7 pF cap_cmim (18 and 8 units), NMOS follower 8/20 µm in an isolbox with body and well on its source, 2 µA cascoded sink of 2/20 µm devices | 4.0 µA |
 | naicap_bias | self-cascoded NMOS reference, PMOS outputs of 50 nA units: 1.5 µA to the OTA, 0.5 µA to the low-pass, 50 nA to each dc feedback | 3.6 µA with IBIAS |
 | naicap_ctrl | 10-bit shift register on SCLK, frame register and 5-bit Gray count of frames on CSN, two-flip-flop synchronisers of the count and of RSTN on PHI1, output register and RST counter on PHI1; 55 flip-flops, 170 cells after the flow | included in the supply bench's current |
 

@@ -175,3 +175,23 @@ Each entry is a failure met while designing the channel, with its cause and the 
 **chgtol against the isolation diode.** chgtol 1e-12 halved the CPU of the channel runs, but at reltol 1e-3, or at 1e-4 with 200 ns steps, the overload run at slow_cold −20 °C stopped during the shock with "timestep too small" in the low-pass isolbox's substrate diode, and so did the early start-up run. reltol 1e-4 with chgtol 1e-12 and steps of at most 100 ns runs the overload through with the same recovery. At reltol 1e-3 the start without reset read 0.95 % instead of 0.10 %, so the restart and start-up benches stay at 1e-4.
 
 **The model's fixed feedback from the array alone.** The model took Cf at code 0 from the array bench, which leaves out what the rest of the amplifier adds, so its sensitivity fell 1 % too steeply over the code. The fixed part now comes from the charge amplifier's own windows at codes 0, 15 and 31, and the model bench compares both ends of the code.
+
+**A dc path for the low-pass input that stopped the supply ramps.** An NMOS path from a stacked bias diode to each low-pass input held the open input near its rest level, but every supply-ramp start at slow_cold then stopped with "timestep too small" in the follower's isolation diode, at reltol 1e-4 with the default chgtol too. At 0 V of supply the operating point put the followers' gates near 0.8 V through the path, fed by the bench's 1 µA into IBIAS. The path was taken out; the sessions' first readings wait 130 µs for the common mode instead.
+
+**Output common mode checked before it was up.** With the state checks held to the datasheet's output common mode, the trim's held session at slow_cold failed at its first reading, 90 µs after the start, because the common mode was still rising from the low-pass's open input (0.334 V). No session reads before 130 µs now.
+
+**Common-mode margin from a driven VCM.** VCM also biases the folding sources' replica and couples to the outputs through the drawn array, so H/(1 − H) with H taken at VCM overstated the common-mode margin (77.9 to 91° against 63 to 71° from a break of the loop). The OTA now has a 14 Ω rsil link between the CMFB's diode side and its control node, and the stability and OTA benches break the loop across it with voltage and current injection.
+
+**An output riser beside an input.** In the OTA's two-row pair, the INP riser on Metal4 first ran beside OUTN's and added 1.33 fF from OUTN to INP, 0.9 % more feedback on one side through a path that the probes at the OTA's pins do not open, and the common-mode loop gain at 1 kHz read 48.8 dB instead of 54.8 dB. The input risers are now drawn first, with VSS beside them.
+
+**Follower output level moved with its shape.** A 16/8 µm follower put the low-pass's output common mode at 0.54 V at tt and 6/24 µm at 0.37 V, because the threshold depends on the length more than W/L suggests. 8/20 µm gives 0.39 to 0.47 V over the corners.
+
+**The ac sensitivity under-reads the channel.** With PHI1 held high, the low-pass's input resistor loads the amplifier at 100 kHz, which it does not do in operation, where the chopper hands it a dc level. At 1.8 MΩ the ac sensitivity fell 2.3 %, so the channel noise bench, which refers its noise through it, errs high.
+
+**One figure name in two block decks.** The low-pass's baseband density was first printed as `out_noise_nv`, which amp_noise already prints, and the model merges the block figures by name. It is `baseband_noise_nv` now.
+
+**Clock tree padded through CSN as data.** The first frame counter took CSN into the SCLK domain as an enable. Synthesis merged it into the bit count, the clock tree builder traced CSN through that gate and inserted 416 delay buffers, and the detailed router was still at 466 violations after 14 minutes. CSN now clocks flip-flops only, marks on its falling and rising edges frame the bits, and the flow finishes in 92 s with 12 hold buffers.
+
+**Back-to-back frames with no CSN high time.** With a frame marked on both CSN edges, a CSN rise and fall at the same instant is a race, and a read right after a write returned zeros in the first bench runs. The datasheet and the constraints require CSN high and low for at least 100 ns, and the bench keeps CSN high for one SCLK period between frames.
+
+**X-optimism in the logic.** An `if` on an unknown condition takes its else branch in simulation, so without RSTN the channel's RST read a known 0 while the codes were unknown. The next-state logic uses the conditional operator, and the reset test fails when RST reads known while the codes are unknown.
