@@ -4,10 +4,11 @@ naicap start-up with naicap_ctrl, from a reset and with RSTN released early
 .include benches/naicap_tb.spice
 .include benches/drive_ctrl.spice
 .include build/flow/naicap_ctrl.spice
-.option method=gear reltol=1e-4
-* The default chgtol stays: with chgtol 1e-12 the ramp and early starts
-* stopped at slow_cold with "timestep too small" in the low-pass's
-* isolation diode, at reltol 1e-3 and 1e-4 alike.
+.option method=gear reltol=1e-4 chgtol=1e-12
+* chgtol 1e-12 takes under half the CPU of reltol 1e-4 alone, with the
+* same figures at every corner. At reltol 1e-3, or with steps of up to
+* 1 us, the early start stopped at slow_cold with "timestep too small" in
+* the low-pass's isolation diode.
 
 * One start a run, chosen by startrun: the co-simulated logic runs once in
 * an ngspice session, so the start-up bench runs this deck three times.
