@@ -306,7 +306,7 @@ The channel of commit a64f318 was run again as a designer and an integrator woul
      - No supply rejection figure existed, although the input cascodes' gates sit on VDD and naicap_ctrl switches on the same VDD.
      - minor
      - ``make psrr`` runs the channel with naicap_ctrl clocking and 10 mV of supply ripple, a sine at the carrier in phase with CAR, a 20 ns dip at each edge of PHI1 and PHI2, and a sine at 1 kHz, and refers each to the input in aF per mV of ripple. The figures are in the datasheet.
-     - PSRR_PLACEHOLDER
+     - ``make psrr`` at tt on commit 6777083: a carrier-synchronous sine moves the reading by −5.8 aF per mV of ripple, dips at the phase edges by −2.1 aF/mV, and a 1 kHz sine appears at 0.50 aF/mV, 60 dB below the ripple at the output.
    * - F12
      - The OTA's CMFB sense devices and output sinks were neither interleaved nor given dummies, the input pair was common-centroid along one row only, the array's P-side fixed units had their centroid at column 8.61 against the N side's 8.5, and the OTA's size notes still gave the currents at a 1 µA bias.
      - minor
@@ -340,15 +340,15 @@ The sign-off counts its cost in CPU, because CI may have 2 cores. Every change o
    * - trim point at tt, 1.08 V, −20 °C
      - old; chgtol 1e-12 with 400 ns, 1 µs and 2 µs steps; tight (reltol 1e-4, 200 ns)
      - old 137 s, held sensitivity 1.9836 mV/fF, offset 0.3497 fF; new settings 64 to 79 s, 1.9841 mV/fF, 0.3497 fF, the same codes; tight 1.9823 mV/fF, 0.3497 fF
-   * - overload at slow_cold −20 °C, 1.32 ms
-     - reltol 1e-4 (old); the same with chgtol 1e-12 and 100 ns steps
-     - 405 s against 191 s, recovery 257.45 µs in both, reading 45.98 against 46.01 mV. reltol 1e-3, chgtol 1e-12 or 1e-13 with 200 ns steps, trap, gmin 1e-15 and rshunt 1e15 each stopped in the low-pass's isolation diode during the shock.
+   * - overload at slow_cold and fast_hot, −20 °C, 1.32 ms
+     - reltol 1e-4 (old); the same with chgtol 1e-12 or 1e-13 and steps of at most 100 ns
+     - 410 s a run at the old settings; 191 s with chgtol 1e-12 at slow_cold, which stopped at fast_hot; 288 and 321 s with chgtol 1e-13, the same recoveries (267.45 µs and 137.45 µs on the redesigned low-pass) and readings within 0.05 %. reltol 1e-3, chgtol 1e-12 or 1e-13 with 200 ns steps, trap, gmin 1e-15 and rshunt 1e15 each stopped in the low-pass's isolation diode during the shock.
    * - restart at slow_cold
      - reltol 1e-3 with chgtol 1e-12; reltol 1e-4 with chgtol 1e-12, 200 ns and 1 µs steps
-     - at 1e-3 the start without reset read 0.95 % against 0.10 %; at 1e-4 235 s and 195 s, reading 0.110 and 0.101 % (norst) and 0.455 and 0.441 % (displaced), against 0.101 and 0.449 % in the sign-off of commit bdad562
-   * - start-up at slow_cold
-     - chgtol 1e-12 at reltol 1e-3 and 1e-4
-     - stopped in the low-pass's isolation diode in the ramp or the early start, so the start-up bench keeps the default chgtol
+     - at 1e-3 the start without reset read 0.95 % against 0.10 %; at 1e-4 235 s and 195 s, reading 0.110 and 0.101 % (norst) and 0.455 and 0.441 % (displaced), against 0.101 and 0.449 % in the sign-off of commit bdad562, all before the low-pass was redesigned
+   * - start-up, three runs at each corner
+     - reltol 1e-4 (old); the same with chgtol 1e-12, with 200 ns or 1 µs steps; reltol 1e-3 with chgtol 1e-12
+     - 602 s a corner against 201 s with chgtol 1e-12 and 200 ns steps, settle 270 µs and early start 0.157 against 0.163 % at slow_cold; with 1 µs steps, or at reltol 1e-3, the early start stopped at slow_cold in the low-pass's isolation diode
    * - model's square-wave block run at tt
      - chgtol 1e-12 with 100 ns steps against 20 ns steps
      - 26 s against 65 s, windows within 0.01 %

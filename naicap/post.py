@@ -179,6 +179,13 @@ def recovery_time(ends, means, reference, release, stop, tolerance_pct=RECOVERY_
     return window_ends[outside[-1]] - release
 
 
+def overload_failed(reason):
+    """Failing figures of an overload run that cannot be judged."""
+    print(f"overload bench failed: {reason}", file=sys.stderr)
+    report("recovery_us", NOT_RECOVERED_US)
+    report("cm_excursion_mv", NOT_MEASURED_MV)
+
+
 def overload(folder):
     names = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(ctlpa)", "v(ctlna)"]
     run = measure.read_wrdata(folder / "overload.txt", names)
@@ -197,11 +204,8 @@ def overload(folder):
     common_before = float(np.mean(common[before]))
     report("reference_mv", reference * 1e3)
     if not settled(output[before], reference):
-        print(f"overload bench failed: the reading before the shocks still moves, "
-              f"{(output[before][-1] - output[before][-2]) * 1e3:.3f} mV in its last period",
-              file=sys.stderr)
-        report("recovery_us", NOT_RECOVERED_US)
-        report("cm_excursion_mv", NOT_MEASURED_MV)
+        overload_failed(f"the reading before the shocks still moves, "
+                        f"{(output[before][-1] - output[before][-2]) * 1e3:.3f} mV in its last period")
         return
 
     # the reading must be a live channel's, and each shock must reach the output
@@ -211,11 +215,8 @@ def overload(folder):
     during_negative = output[(ends > negative[0]) & (ends <= negative[1])]
     if reference < floor or during_positive.size == 0 or during_negative.size == 0 \
             or during_positive.max() < reference + swing or during_negative.min() > reference - swing:
-        print(f"overload bench failed: reading {reference * 1e3:.2f} mV before the shocks, "
-              f"floor {floor * 1e3:.1f} mV, or a shock that did not reach the output",
-              file=sys.stderr)
-        report("recovery_us", NOT_RECOVERED_US)
-        report("cm_excursion_mv", NOT_MEASURED_MV)
+        overload_failed(f"reading {reference * 1e3:.2f} mV before the shocks, "
+                        f"floor {floor * 1e3:.1f} mV, or a shock that did not reach the output")
         return
 
     # recovery of each shock, judged until the next shock or the end of the

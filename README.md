@@ -73,7 +73,7 @@ make test
 
 CI (`.ci/run`) installs what it uses, netlists and draws the cells, runs naicap_ctrl through its flow and compiles its routed netlist for the channel benches (`make gates`), runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` and its own CPU time.
 
-The sign-off's cost is counted in whole-channel transient, because machines differ in speed. In the clean-clone run named above it simulated 72.0 ms: 43.2 ms in the 44 trim points (0.91 to 1.15 ms each, printed as `trim.transient_ms`), 9.1 ms in the 6 linearity points, 6.6 ms in the overload bench, 5.7 ms in the starts without reset (restart bench), 4.5 ms in the start-up bench, 1.26 ms in the model bench's transistor runs (`model.transient_ms`) and 1.62 ms in the channel and supply benches. The run took 2664 s of wall time for `signoff/naicap.toml` on 8 cores and 263 CPU-minutes in all, so a 2-core machine would need about 130 minutes if the CPU time scaled, more than CI's two hours. Three earlier runs of one and the same channel, before the model and the logic, read 170 to 245 CPU-minutes on this loaded 8-core machine, so the figure moves with the load. Long records are make targets outside CI: `make creep` (4 ms at full scale), `make settle` (the trim's readings against 400 µs ones), `make mismatch` (the trim over 30 mismatch samples), `make gaincode` (the sensitivity over the gain code), `make crossed` (the blocks and the channel at crossed corners), `make model-noise` and `make model-linearity` (100 ms noise records and a ±50 fF sweep on the model) and `make area` (the macro's area).
+The sign-off's cost is counted in CPU, because CI's machine may have only 2 cores and 120 minutes. CPU_SENTENCE The settings of each bench were chosen from measured runs against runs at tight tolerances, and the profile is in the design review (Cost of the sign-off). Long records are make targets outside CI: `make creep` (4 ms at full scale), `make settle` (the trim's readings against 400 µs ones), `make mismatch` (the trim over 30 mismatch samples), `make gaincode` (the sensitivity over the gain code), `make crossed` (the blocks and the channel at crossed corners), `make model-noise` and `make model-linearity` (100 ms noise records over four seeds and a ±50 fF sweep on the model), `make psrr` (supply ripple referred to the input) and `make area` (the macro's area).
 
 ## Requirements
 

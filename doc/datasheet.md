@@ -161,6 +161,18 @@ Both parts are referred to the input through the amplifier's ac sensitivity time
 
 The model's 100 ms records check the estimate. With four fixed pairs of seeds, the whole model reads within 0.96 to 1.03 of the estimate at the three corners, and the four seeds of one corner differ by about 6 % of their mean (the records below). One seed alone therefore says a figure only to within several per cent.
 
+### Supply ripple
+
+The input cascodes' gates sit on VDD and naicap_ctrl switches on the same VDD, so ripple on the supply reaches the reading. `make psrr` runs the channel at tt with naicap_ctrl clocking, +25 fF of imbalance, and 10 mV of ripple added to VDD from 300 µs, once as a sine at the carrier in phase with CAR, once as a 20 ns dip at every edge of PHI1 and PHI2, and once as a sine at 1 kHz. The shift of the settled reading, or the 1 kHz amplitude at the output, referred to the input, is in the table (commit 6777083).
+
+| Ripple | Effect at the output | Referred to the input |
+|---|---|---|
+| 10 mV sine at 100 kHz, in phase with CAR | −112 µV shift | −5.8 aF per mV of ripple |
+| 10 mV dip of 20 ns at every phase edge | −40 µV shift | −2.1 aF per mV |
+| 10 mV sine at 1 kHz | 9.7 µV amplitude | 0.50 aF per mV |
+
+Ripple at the carrier's frequency and phase, or locked to its edges, is demodulated like the sensor's signal, so keep the supply of the macro quiet at the carrier and its harmonics. Ripple at 1 kHz reaches the output 60 dB below its own level.
+
 ## Real-number model
 
 `model/naicap_model.sv` is a real-number model of the channel for Icarus. It carries the charge amplifier's gain from the Cf code, its dc feedback's high-pass and its phase at the carrier, the offset of the sensor and of the injection code, the OTA's output range, the chopper with its loss and blank, the Sallen-Key low-pass with its two capacitor nodes, and the noise of the amplifier and of the low-pass resistors as fixed-seed sequences. The model bench takes every parameter from block runs at the point's corner, the fixed part of the feedback from the charge amplifier's own windows at GAIN = 0, 15 and 31. It then runs the transistor channel in one ngspice session at GAIN = 15, 0 and 31, each at +25 and −25 fF with RST for 4 carrier periods on each change and each reading settled, runs the model through the same segments, and prints the difference of their sensitivities at the mid code (`model.sensitivity_error_pct`) and the worse of the two ends (`model.code_ends_error_pct`). Its figures at the three corners are in the tables above.
@@ -245,16 +257,16 @@ The figures come from `make area` on commit 3c49d2a, with the layouts and the fl
 
 | Cell | Design | Current |
 |---|---|---|
-| naicap_ota | NMOS pair 40/0.35 µm at 10.5 µA per side with cascodes gated by VDD, PMOS folding sources, 1.5 µA output branches, CMFB of two NMOS pairs against VCM steering 2.25 µA of each folding current; every branch scales with the 1.5 µA into IB | 31 to 32 µA |
+| naicap_ota | NMOS pair 40/0.35 µm at 10.5 µA per side with cascodes gated by VDD, PMOS folding sources, 1.5 µA output branches, CMFB of two NMOS pairs against VCM steering 2.2 µA of each folding current, with a 14 Ω rsil link at its control node where the stability bench breaks the common-mode loop; every branch scales with the 1.5 µA into IB | 31 µA |
 | naicap_dcfb | per side six 0.15/2 µm PMOS in series between IN and OUT, gates from a 12-unit replica carrying about 5 nA from a node that a buffer of NMOS series pairs holds at the soft minimum of IN and OUT, reset transmission gate | 46 to 51 nA from IB |
 | naicap_cfarray | per side 49 fixed and 16, 8, 4, 2, 1 switched units of 1.14 × 1.15 µm, one instance a unit, switches on the output side only | switching only |
 | naicap_inject | Ccm of 25.775 µm square (1 pF), offset units of 1.185 µm square (2.296 fF), one instance a unit, select logic and transmission gates to CARB or VCM | switching only |
 | naicap_demod | four transmission gates (PMOS 2/0.13, NMOS 1/0.13 µm), two clock inverters a phase | below 0.04 µA |
 | naicap_lpf | per side R1 = R2 = 2.1 MΩ rhigh, C1 = 10.5 pF and C2 = 4.7 pF cap_cmim (18 and 8 units), NMOS follower 8/20 µm in an isolbox with body and well on its source, 2 µA cascoded sink of 2/20 µm devices | 4.0 µA |
 | naicap_bias | self-cascoded NMOS reference, PMOS outputs of 50 nA units: 1.5 µA to the OTA, 0.5 µA to the low-pass, 50 nA to each dc feedback | 3.6 µA with IBIAS |
-| naicap_ctrl | 10-bit shift register on SCLK, frame register and 5-bit Gray count of frames on CSN, two-flip-flop synchronisers of the count and of RSTN on PHI1, output register and RST counter on PHI1; 55 flip-flops, 170 cells after the flow | included in the supply bench's current |
+| naicap_ctrl | 11-clock frame with a command bit, bit count, shift register and SDO register on SCLK; frame register, 5-bit Gray count of writes, refusal flag and frame marks on CSN; two-flip-flop synchronisers of the count, of a change of the frame and of RSTN on PHI1; output register and RST counter on PHI1; 68 flip-flops, 282 cells after the flow | included in the supply bench's current |
 
-The OTA's current is its block bench's 20.6 to 21.4 µA at 1 µA into IB, scaled to the 1.5 µA that naicap_bias now gives it, so that it drives the drawn array's load. The other currents in this table come from the block benches (`benches/ota.sp`, `dcfb.sp`, `cfarray.sp`, `inject.sp`, `bias.sp`, `demod.sp`, `lpf.sp`) run with `signoff sim` at the three corners and at −20 and 85 °C while the cells were designed. They are not part of the sign-off run.
+The OTA's current is its block bench's at the 1.5 µA that naicap_bias gives it (31.3 µA at tt). The other currents in this table come from the block benches (`benches/ota.sp`, `dcfb.sp`, `cfarray.sp`, `inject.sp`, `bias.sp`, `demod.sp`, `lpf.sp`) run with `signoff sim` at the three corners and at −20 and 85 °C while the cells were designed. They are not part of the sign-off run.
 
 ### Drawn core
 
@@ -283,11 +295,14 @@ The plots are written by `make plots` (`naicap/plots.py`) from the waveforms of 
 
 ## Open items
 
-`signoff/pending` lists what is not met, and in the sign-off run named above it was empty. These limits of this version are known and stay as they are:
+`signoff/pending` lists what is not met. These limits of this version are known:
 
-- The OTA's open-loop gain is 65 dB at slow_cold and 85 °C in its block bench (`benches/ota.sp`), below the plan's 72 dB, because the two top PMOS devices have only 0.27 V there. The held sensitivity at that point is in the tables above.
-- The dc feedback cell's own nonlinearity is 0.17 to 0.38 % in its block bench, above the plan's 0.2 % for it. The channel's nonlinearity row is in the tables above.
+- The OTA's gain falls inside the output range that the channel uses at ss and 1.08 V: with an output at 0.65 V or 0.83 V it is 67.8 dB at −20 °C and 54.2 dB at 85 °C, against the plan's 72 dB (row `ota_gain_range`, pending). Resizing the PMOS side did not reach 72 dB at 85 °C, where even the centre of the range reads 69.5 dB. The nonlinearity row is met, but above the aim of 0.4 % at −20 °C.
+- The dc feedback cell's own nonlinearity is 0.17 to 0.38 % in its block bench, above the plan's 0.2 % for it, and the largest part of the channel's nonlinearity at fast_hot −20 °C.
+- The low-pass's input has no dc path while both chopper switches are open, so the output common mode takes 60 to 130 µs to come up after a start (design review F9).
+- The channel's noise misses the aim of 0.35 aF/√Hz at 85 °C, where the amplifier alone gives 0.28 to 0.30 aF/√Hz after the blank.
 - Five cells are not drawn, so their areas are estimates.
 - naicap_ctrl runs in the channel benches without gate delays. Its timing comes from the flow's static timing at the slow and fast corners.
 - The trim, linearity, overload and restart benches drive the codes and RST from bench sources, the first three with naicap_ctrl's timing.
-- The model's low-pass noise is overstated near 10 kHz, and the model has no flicker noise.
+- The model has no flicker noise.
+- The sign-off needs more CPU than a 2-core CI machine has in two hours (README).
