@@ -256,7 +256,7 @@ The channel of commit a64f318 was run again as a designer and an integrator woul
      - The common-mode stability row drove VCM and took T = H/(1 − H). VCM also biases the folding replica and couples to the outputs through the drawn array, so H at 1 kHz was 1.25 and the bench read 77.9 to 91° where a break at the CMFB's control node gave 63.6 to 71.8°.
      - serious
      - naicap_ota has a 14 Ω rsil link between the CMFB's diode side and its control node CMY (the MPCP and MPCN gates). The stability bench breaks the loop across that link with voltage and current injection, as it breaks the differential loop, with VCM and the carrier quiet, and prints ``loop_gain_cm_db`` beside ``pm_cm_deg``.
-     - ``stability_cm`` at every corner at −20 and 85 °C: 62.8 to 71.1° at two gain codes, the least at fast_hot −20 °C, with 34 to 39 dB of loop gain at 1 kHz. The planted ``cmfb_sense_inverted`` reads −180°.
+     - ``stability_cm`` at every corner at −20 and 85 °C: 63.4 to 72.6° at two gain codes in the sign-off run of commit 6777083, the least at fast_hot −20 °C, with 34.8 to 39.9 dB of loop gain at 1 kHz. The planted ``cmfb_sense_inverted`` reads −180° and is caught.
    * - F2
      - At ss, 1.08 V the OTA's gain fell from 76.6 dB at an output of 0.75 V to 59 dB at 0.87 V at −20 °C, and to 47 dB at 85 °C, so the static gain error grew with the signal and the nonlinearity row sat at 0.433 %.
      - serious
@@ -266,17 +266,17 @@ The channel of commit a64f318 was run again as a designer and an integrator woul
      - The headline noise was the amplifier's alone. The kit's rhigh makes its thermal noise (one 5.53 MΩ resistor gives 4kTR exactly), and the low-pass's two 5.05 MΩ resistors a side added about 0.30 aF/√Hz at baseband, referred to the input, as much as the amplifier. With the chopper's blank the channel read 0.36 to 0.52 aF/√Hz, over the specification's stretch level at slow_cold 85 °C.
      - serious
      - The low-pass has R1 = R2 = 2.1 MΩ with C1 = 10.5 pF and C2 = 4.7 pF a side (18 and 8 MIM units, 2.6 times the capacitance), a follower of 8/20 µm and sinks of 2/20 µm against flicker noise, at the same 4 µA. Gain ahead of the low-pass was weighed and not taken: half the Cf would swing the OTA outputs 0.1 V further on top of the reset step, past 0.63 to 0.87 V at slow_cold, halve the feedback factor and so need about twice the OTA's current to settle within the blank, and make one gain unit a 1.6 % step against the ±0.8 % budget. An attenuator after the chopper would need its own reference and current. The cost is area: the low-pass grows from about 20,100 to 43,600 µm² (estimate).
-     - Project row ``channel_noise`` (``benches/channel_noise.sp``, at most 0.5 aF/√Hz, every corner at −20 and 85 °C), an estimate that says so: the amplifier's .noise at the odd harmonics of the carrier weighted by the chopper's waveform (a factor of 1.100 to 1.103 from PHI1's timing, against 1/√0.788 = 1.126 for white noise), with the low-pass's and followers' .noise at 100 Hz to 1 kHz in quadrature, R1's share raised by the blank, one rhigh checked against 4kTR. 0.278 to 0.398 aF/√Hz on the schematic; the 0.35 aim is missed at 85 °C, where the amplifier alone gives 0.28 to 0.30 after the blank. The model's 100 ms records over four fixed seed pairs read 0.331 to 0.341 aF/√Hz at tt, slow_cold and fast_hot, within 0.96 to 1.03 of the estimate, with a spread of about 6 % between seeds.
+     - Project row ``channel_noise`` (``benches/channel_noise.sp``, at most 0.5 aF/√Hz, every corner at −20 and 85 °C), an estimate that says so: the amplifier's .noise at the odd harmonics of the carrier weighted by the chopper's waveform (a factor of 1.100 to 1.103 from PHI1's timing, against 1/√0.788 = 1.126 for white noise), with the low-pass's and followers' .noise at 100 Hz to 1 kHz in quadrature, R1's share raised by the blank, one rhigh checked against 4kTR. 0.274 to 0.404 aF/√Hz in the sign-off run of commit 6777083; the 0.35 aim is missed at 85 °C, where the amplifier alone gives 0.28 to 0.30 after the blank. The model's 100 ms records over four fixed seed pairs check the estimate (datasheet, Noise).
    * - F4
      - In the channel bench at tt the +25 fF level was still falling in its window (49.09, 48.63 and 48.32 mV over the periods ending at 200, 210 and 220 µs), about +0.3 % on the sensitivity, and no check saw it. In the overload bench at slow_cold −20 °C the output entered the 1 % band about 40 µs before each window ended, so a slow exit after the window would have passed.
      - serious
      - Both benches apply the trim's rule: a reading counts only when its last two carrier periods agree within 0.3 % of the step into it, or 0.1 mV. The channel bench reads 300 µs after the RST release and 250 µs after each sensor step, and fails its figure if any of its four readings still moves. The overload bench gives each shock 400 µs to recover in, 100 µs more than the row allows, and fails a reading before the shocks or at the end of a window that still moves (``naicap/post.py``).
-     - channel bench at every corner (largest change over the last period 0.03 mV, at slow_cold); ``test_output_moving_at_the_end_of_its_window_has_not_recovered``, ``test_reading_still_moving_before_the_shocks_fails``, ``test_run_without_room_after_the_last_shock_fails``; ``overload_recovery``.
+     - channel bench at every corner (largest change over the last period 0.027 mV, at slow_cold, in the sign-off run of commit 6777083); ``test_output_moving_at_the_end_of_its_window_has_not_recovered``, ``test_reading_still_moving_before_the_shocks_fails``, ``test_run_without_room_after_the_last_shock_fails``; ``overload_recovery``.
    * - F5
      - The channel bench loaded a frame equal to the reset frame, and the supply and start-up benches loaded none, so OSIGN and OFS never passed from naicap_ctrl into the transistors.
      - serious
      - The channel bench reads the mid codes from naicap_ctrl's reset frame, then loads GAIN = 14, OSIGN = 1, OFS = 5 as a frame at 620 µs and reads the channel again at −25 and +25 fF. The sensitivity must rise by Cf(15)/Cf(14), which any wrong gain bit moves to 1.0 or past 1.04, and the offset must move by five units on INP, −9.5 to −13.5 fF over the MIM corners, where one unit is 2.3 fF. The codes in use are also read back through SDO.
-     - channel bench at every corner: ratio 1.0152 to 1.0162, offset shift −10.7 to −12.2 fF, readback errors 0; ``channel_tt`` and ``channel`` fail on any of them.
+     - channel bench at every corner in the sign-off run of commit 6777083: ratio 1.0154 to 1.0163, offset shift −10.7 to −12.2 fF, readback errors 0; ``channel_tt`` and ``channel`` fail on any of them.
    * - F6
      - From a clean reset in Icarus, a 9-bit frame loaded a stale bit of the frame before, an 11-bit frame loaded shifted codes, and a CSN pulse without SCLK latched the old frame again and reset the channel for 4 carrier periods. Nothing outside showed it.
      - serious
@@ -290,8 +290,8 @@ The channel of commit a64f318 was run again as a designer and an integrator woul
    * - F8
      - At tt the model read +0.98 % at GAIN = 0 and −0.05 % at GAIN = 31 against the transistors, because the model took its fixed feedback from the array bench's Cf, which leaves out what the rest of the amplifier adds, and the agreement bench looked at the mid code only.
      - minor
-     - The model's fixed feedback is now the array's step times the fixed units that the charge amplifier's own square-wave windows at codes 0, 15 and 31 give (``model_ca_tran.sp``): 49.4 units of 2.37 fF at tt, 1.75 fF more than the array alone. The model bench's transistor run is one ngspice session at GAIN = 15, 0 and 31, with RST on each change and each reading settled, and the model runs the same segments.
-     - ``model_agreement`` at the mid code and the project row ``model_code_ends`` (at most 2 %) at both ends, every corner. At tt: +0.55 % at GAIN = 15, +0.82 % at 0 and +0.44 % at 31, a slope of 0.37 % over the code where it was about 1 %.
+     - The model's fixed feedback is now the array's step times the fixed units that the charge amplifier's own square-wave windows at codes 0, 15 and 31 give (``model_ca_tran.sp``): 49.3 to 49.5 units over the corners, 49.4 units of 2.37 fF at tt, about 1.8 fF more than the array alone. The model bench's transistor run is one ngspice session at GAIN = 15, 0 and 31, with RST on each change and each reading settled, and the model runs the same segments.
+     - ``model_agreement`` at the mid code and the project row ``model_code_ends`` (at most 2 %) at both ends, every corner. In the sign-off run of commit 6777083 the mid code reads within 0.56 % and the ends within 0.64 %; at tt +0.26 % at GAIN = 15, +0.64 % at 0 and +0.29 % at 31, a slope of 0.35 % over the code where it was about 1 %.
    * - F9
      - With both chopper switches open the low-pass input had no dc path, so at the operating point OUTP started at 0.035 V (tt) and 0.011 V (slow_cold) and the output common mode took 60 to 130 µs to come up.
      - minor
@@ -339,7 +339,7 @@ The sign-off counts its cost in CPU, because CI may have 2 cores. Every change o
      - 34 and 30 s, 1.92982 and 1.92988 mV/fF, 0.09 % above the tight run
    * - trim point at tt, 1.08 V, −20 °C
      - old; chgtol 1e-12 with 400 ns, 1 µs and 2 µs steps; tight (reltol 1e-4, 200 ns)
-     - old 137 s, held sensitivity 1.9836 mV/fF, offset 0.3497 fF; new settings 64 to 79 s, 1.9841 mV/fF, 0.3497 fF, the same codes; tight 1.9823 mV/fF, 0.3497 fF
+     - old 137 s, held sensitivity 1.9836 mV/fF, offset 0.3497 fF; 400 ns and 1 µs steps 79 and 64 s, 1.9841 mV/fF, 0.3497 fF, the same codes; tight 1.9823 mV/fF, 0.3497 fF. On the redrawn OTA, 1 µs and 2 µs steps read 1.9843 and 1.9844 mV/fF and 0.3273 and 0.3274 fF, and the sessions keep 2 µs.
    * - overload at slow_cold and fast_hot, −20 °C, 1.32 ms
      - reltol 1e-4 (old); the same with chgtol 1e-12 or 1e-13 and steps of at most 100 ns
      - 410 s a run at the old settings; 191 s with chgtol 1e-12 at slow_cold, which stopped at fast_hot; 288 and 321 s with chgtol 1e-13, the same recoveries (267.45 µs and 137.45 µs on the redesigned low-pass) and readings within 0.05 %. reltol 1e-3, chgtol 1e-12 or 1e-13 with 200 ns steps, trap, gmin 1e-15 and rshunt 1e15 each stopped in the low-pass's isolation diode during the shock.
@@ -352,3 +352,36 @@ The sign-off counts its cost in CPU, because CI may have 2 cores. Every change o
    * - model's square-wave block run at tt
      - chgtol 1e-12 with 100 ns steps against 20 ns steps
      - 26 s against 65 s, windows within 0.01 %
+
+The clean-clone ``.ci/run`` of commit 6777083 printed 170 CPU-minutes (168.3 user, 1.9 system) on this 8-core machine, against 228 to 263 for the same content before these settings and 485 on the review's machine, and 1804 s of wall time for ``signoff/naicap.toml``. It does not meet the 120 CPU-minutes that a 2-core CI needs. The benches' shares in that run, from the times of their run folders:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Bench
+     - CPU-minutes
+     - Runs and transient
+   * - trim
+     - 71
+     - 44 points, 1.02 to 1.26 ms each, 47.3 ms in all
+   * - overload
+     - 27
+     - 6 runs of 1.32 ms at reltol 1e-4
+   * - linearity
+     - 12
+     - 6 points, 1.35 to 1.83 ms each
+   * - start-up and restart
+     - 20
+     - 3 runs of 1.5 ms with naicap_ctrl and 3 runs of 1.9 ms, at reltol 1e-4
+   * - channel
+     - 8
+     - 3 runs of 1.23 ms with naicap_ctrl
+   * - model, and the chopper fault that reruns it
+     - 7 and about 7
+     - 3 runs each of block runs and 0.87 to 1.11 ms of transistor session
+   * - the rest (block benches, logic, flow, faults, build, tests, drawn cells)
+     - about 18
+     -
+
+A whole-channel run now costs about 100 s of CPU per ms of transient at reltol 1e-3, and most of its timepoints follow the six edges of each carrier period (64 % within 100 ns of them in the review's profile), so the CPU goes with the transient that the rows need: 47 ms in the trim alone. Within the rows, corners, points and samples as they stand, what is left is fewer timepoints at the edges, which no setting tried here gave without losing accuracy or convergence.

@@ -1,6 +1,6 @@
 # naicap datasheet
 
-naicap reads a capacitive MEMS accelerometer. The sensor's common electrode is driven by a 100 kHz carrier, and the macro gives a differential dc output of 2 mV/fF of C1 − C2 over ±50 fF. It runs from one 1.08 to 1.32 V supply at about 38 µA, is meant to stay on while the microcontroller sleeps, and takes its gain and offset codes from a serial register that you load once per die after the production trim. The macro contains the analog channel and its control logic, naicap_ctrl, which holds the codes and drives the channel's reset.
+naicap reads a capacitive MEMS accelerometer. The sensor's common electrode is driven by a 100 kHz carrier, and the macro gives a differential dc output of 2 mV/fF of C1 − C2 over ±50 fF. Its input-referred noise at baseband is 0.27 to 0.40 aF/√Hz over the corners (an estimate from .noise, see Noise). It runs from one 1.08 to 1.32 V supply at about 38 µA, is meant to stay on while the microcontroller sleeps, and takes its gain and offset codes from a serial register that you load once per die after the production trim. The macro contains the analog channel and its control logic, naicap_ctrl, which holds the codes and drives the channel's reset.
 
 ## Pins
 
@@ -83,71 +83,77 @@ RSTN sets RST and the reset codes at once, without a clock. Its release is passe
 The tables come from one sign-off run. The OTA and the feedback arrays are simulated from their extracted layouts (capacitance only) and the other cells from their schematics. naicap_ctrl runs in the channel, start-up and supply benches as its routed netlist, event-driven in Icarus inside ngspice, with the routed input and output cells in transistors. The model row compares the real-number model with the transistors. The logic and flow rows are judged once and stand in the tt column; the flow's slack is the worse of its slow and fast corners.
 
 <!-- corners: written by python3 -m naicap.report from a sign-off run -->
-From the sign-off run of commit bdad562 (signoff run signoff/naicap.toml by .ci/run in a clean clone with an empty HOME, 2026-12-20, every row met). Each cell gives the value, or the least and greatest value, over the points of the corner (supply, temperature and mismatch samples where the row has them).
+From the sign-off run of commit 6777083 (signoff run signoff/naicap.toml by .ci/run in a clean clone with an empty HOME, 2026-12-21, every row met but the project row ota_gain_range, which stands in signoff/pending). Each cell gives the value, or the least and greatest value, over the points of the corner (supply, temperature and mismatch samples where the row has them).
 
 | Row | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| whole channel on transistors at mid trim codes, typical corner | mV/fF | 1.929 |  |  |
-| whole channel on transistors at mid trim codes, inside the gain trim range | mV/fF | 1.929 | 1.861 | 2.038 |
-| sensitivity after trim at 1.2 V and 27 C, codes held over supply and temperature | mV/fF | 1.974 to 1.999 | 1.968 to 2 | 1.988 to 2.012 |
-| residual offset after trim, sensor imbalance up to 30 fF either way | fF | 0.3359 to 0.35 | 1.188 to 1.197 | 0.222 to 0.236 |
-| residual offset after trim in the mismatch run | fF | 0.4245 to 1.123 |  |  |
-| nonlinearity over five static steps after trim, full scale 50 fF | % FS | 0.1483 to 0.3341 | 0.2212 to 0.4179 | 0.1442 to 0.433 |
-| charge amplifier phase shift at the carrier fundamental | deg | 2.156 to 3.548 | 2.233 to 3.586 | 2.026 to 3.467 |
-| high-pass corner of the subthreshold dc feedback at 85 C | kHz | 1.74 | 1.619 | 1.982 |
-| input-referred noise at the carrier, an estimate from .noise | aF/rtHz | 0.1966 to 0.2606 | 0.2047 to 0.27 | 0.1908 to 0.2536 |
-| input-referred noise at the carrier, stretch | aF/rtHz | 0.1966 to 0.2606 | 0.2047 to 0.27 | 0.1908 to 0.2536 |
+| whole channel on transistors at mid trim codes, typical corner | mV/fF | 1.934 |  |  |
+| whole channel on transistors at mid trim codes, inside the gain trim range | mV/fF | 1.934 | 1.825 | 2.047 |
+| sensitivity after trim at 1.2 V and 27 C, codes held over supply and temperature | mV/fF | 1.981 to 2.004 | 1.976 to 2 | 1.997 to 2.019 |
+| residual offset after trim, sensor imbalance up to 30 fF either way | fF | 0.3151 to 0.3297 | 1.042 to 1.044 | 0.09495 to 0.1037 |
+| residual offset after trim in the mismatch run | fF | 0.34 to 1.247 |  |  |
+| nonlinearity over five static steps after trim, full scale 50 fF | % FS | 0.1456 to 0.3156 | 0.2354 to 0.4253 | 0.1308 to 0.3872 |
+| charge amplifier phase shift at the carrier fundamental | deg | 2.08 to 3.451 | 2.134 to 3.446 | 2.009 to 3.489 |
+| high-pass corner of the subthreshold dc feedback at 85 C | kHz | 1.629 | 1.533 | 1.823 |
+| input-referred noise at the carrier, an estimate from .noise | aF/rtHz | 0.197 to 0.2611 | 0.2077 to 0.274 | 0.1882 to 0.2503 |
+| input-referred noise at the carrier, stretch | aF/rtHz | 0.197 to 0.2611 | 0.2077 to 0.274 | 0.1882 to 0.2503 |
 | supply current in operation, typical corner | uA | 38.25 |  |  |
-| power in operation, typical corner | uW | 45.9 |  |  |
-| phase margin of the charge amplifier's differential loop | deg | 83.8 to 86.43 | 83.58 to 86.36 | 84.08 to 86.92 |
-| phase margin of the common-mode feedback loop | deg | 80.9 to 93.96 | 77.87 to 91.17 | 81.04 to 96.17 |
-| power-up to output within 1 mV of its final value | us | 210 | 260 | 180 |
-| real-number model against the transistors on sensitivity | % | 0.4935 | 0.9837 | 0.1486 |
+| power in operation, typical corner | uW | 45.91 |  |  |
+| phase margin of the charge amplifier's differential loop | deg | 84.68 to 88.49 | 84.26 to 87.97 | 85.3 to 89.73 |
+| phase margin of the common-mode feedback loop | deg | 64.07 to 69.9 | 65.43 to 72.64 | 63.39 to 69.75 |
+| power-up to output within 1 mV of its final value | us | 220 | 270 | 180 |
+| real-number model against the transistors on sensitivity | % | 0.2599 | 0.5591 | 0.128 |
 | self-checking logic bench failures |  | 0 |  |  |
 | unknown outputs after reset |  | 0 |  |  |
-| worst setup slack, slow and fast corners, 5% derate | ns | 3.688 |  |  |
-| worst hold slack, slow and fast corners, 5% derate | ns | 0.129 |  |  |
+| worst setup slack, slow and fast corners, 5% derate | ns | 3.779 |  |  |
+| worst hold slack, slow and fast corners, 5% derate | ns | 0.13 |  |  |
 | router violations after detailed routing |  | 0 |  |  |
-| return within 1 % of the +25 fF reading after a 100 us shock of +300 fF or -300 fF | us | 157.4 to 187.4 | 217.4 to 257.4 | 107.5 to 127.5 |
-| reading 0.75 ms after a supply ramp with reset never asserted, against a reset start | % | 0.03964 | 0.1012 | 0.09154 |
-| reading 0.75 ms after a start with both summing nodes at 0.49 V and reset never asserted, against a reset start | % | 0.3649 | 0.4485 | 0.05665 |
-| reading 0.6 ms after a supply ramp with RSTN released at 5 us and the phases held until 100 us, against a start from the operating point | % | 0.001154 | 0.1394 | 0.005228 |
-| RST held from power-up until PHI1 has run 4 carrier periods, with RSTN released before the supply and PHI1 run | us | 80 | 80 | 80 |
-| routed naicap_ctrl in ngspice: reset state, one frame loaded and RST four PHI1 periods after the copy |  | 0 | 0 | 0 |
+| return within 1 % of the +25 fF reading after a 100 us shock of +300 fF or -300 fF | us | 167.4 to 197.4 | 227.4 to 267.4 | 117.5 to 137.4 |
+| reading 0.75 ms after a supply ramp with reset never asserted, against a reset start | % | 0.07243 | 0.1081 | 0.09823 |
+| reading 0.75 ms after a start with both summing nodes at 0.49 V and reset never asserted, against a reset start | % | 0.1242 | 0.2517 | 0.1424 |
+| reading 0.6 ms after a supply ramp with RSTN released at 5 us and the phases held until 100 us, against a start from the operating point | % | 0.00763 | 0.1629 | 0.001405 |
+| RST held from power-up until PHI1 has run 4 carrier periods, with RSTN released before the supply and PHI1 run | us | 50.02 | 50.02 | 50 |
+| channel input-referred noise from 100 Hz to 1 kHz, an estimate from .noise: the amplifier's at the carrier through the chopper's blank, and the low-pass's and followers' | aF/rtHz | 0.3033 to 0.3706 | 0.3349 to 0.4038 | 0.2741 to 0.341 |
+| routed naicap_ctrl in ngspice: reset state, one frame loaded, RST four PHI1 periods after the copy, and the codes read back through SDO |  | 0 | 0 | 0 |
+| real-number model against the transistors on sensitivity at GAIN = 0 and 31, in the session of the mid code | % | 0.644 | 0.08578 | 0.4654 |
+| OTA open-loop gain with an output at 0.65 V and at 0.83 V, the ends of the range that the linearity bench sees at slow_cold | dB |  | 54.16 to 67.84 |  |
 <!-- end of corners -->
 
 <!-- results: written by python3 -m naicap.report from a sign-off run -->
-From the sign-off run of commit bdad562 (signoff run signoff/naicap.toml by .ci/run in a clean clone with an empty HOME, 2026-12-20, every row met), with the OTA and the feedback arrays extracted from their layouts (capacitance only) and the other cells on their schematics. signoff calls a row met on the schematic while any cell of its bench is one.
+From the sign-off run of commit 6777083 (signoff run signoff/naicap.toml by .ci/run in a clean clone with an empty HOME, 2026-12-21, every row met but the project row ota_gain_range, which stands in signoff/pending), with the OTA and the feedback arrays extracted from their layouts (capacitance only) and the other cells on their schematics. signoff calls a row met on the schematic while any cell of its bench is one.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole channel on transistors at mid trim codes, typical corner | at least 1.8, at most 2.2 | 1.929 | mV/fF | tt | 1.929 | 1.929 | met on the schematic |
-| whole channel on transistors at mid trim codes, inside the gain trim range | at least 1.6, at most 2.4 | 1.8613 | mV/fF | slow_cold | 1.8613 | 2.0375 | met on the schematic |
-| sensitivity after trim at 1.2 V and 27 C, codes held over supply and temperature | at least 1.94, at most 2.06 | 1.9678 | mV/fF | slow_cold temp=85 vdd=1.08 | 1.9678 | 2.012 | met on the schematic |
-| residual offset after trim, sensor imbalance up to 30 fF either way | at most 2 | 1.197 | fF | slow_cold temp=85 vdd=1.32 | 0.22199 | 1.197 | met on the schematic |
-| residual offset after trim in the mismatch run | at most 2 | 1.1234 | fF | tt temp=85 vdd=1.08 sample 2 | 0.42445 | 1.1234 | met on the schematic |
-| nonlinearity over five static steps after trim, full scale 50 fF | at most 0.5 | 0.43295 | % FS | fast_hot temp=-20 | 0.14419 | 0.43295 | met on the schematic |
-| charge amplifier phase shift at the carrier fundamental | at most 5 | 3.586 | deg | slow_cold temp=85 | 2.0256 | 3.586 | met on the schematic |
-| high-pass corner of the subthreshold dc feedback at 85 C | at most 8.7 | 1.9824 | kHz | fast_hot temp=85 | 1.6189 | 1.9824 | met on the schematic |
-| input-referred noise at the carrier, an estimate from .noise | at most 1 | 0.27 | aF/rtHz | slow_cold temp=85 | 0.19077 | 0.27 | met on the schematic |
-| input-referred noise at the carrier, stretch | at most 0.5 | 0.27 | aF/rtHz | slow_cold temp=85 | 0.19077 | 0.27 | met on the schematic (stretch) |
-| supply current in operation, typical corner | at most 60 | 38.246 | uA | tt | 38.246 | 38.246 | met on the schematic |
-| power in operation, typical corner | at most 75 | 45.895 | uW | tt | 45.895 | 45.895 | met on the schematic |
-| phase margin of the charge amplifier's differential loop | at least 60 | 83.584 | deg | slow_cold temp=-20 | 83.584 | 86.918 | met on the schematic |
-| phase margin of the common-mode feedback loop | at least 45 | 77.87 | deg | slow_cold temp=85 | 77.87 | 96.175 | met on the schematic |
-| power-up to output within 1 mV of its final value | at most 1000 | 260 | us | slow_cold | 180 | 260 | met on the schematic |
-| real-number model against the transistors on sensitivity | at most 2 | 0.9837 | % | slow_cold | 0.14857 | 0.9837 | met on the schematic |
+| whole channel on transistors at mid trim codes, typical corner | at least 1.8, at most 2.2 | 1.9335 | mV/fF | tt | 1.9335 | 1.9335 | met on the schematic |
+| whole channel on transistors at mid trim codes, inside the gain trim range | at least 1.6, at most 2.4 | 1.8246 | mV/fF | slow_cold | 1.8246 | 2.0465 | met on the schematic |
+| sensitivity after trim at 1.2 V and 27 C, codes held over supply and temperature | at least 1.94, at most 2.06 | 1.9762 | mV/fF | slow_cold temp=85 vdd=1.08 | 1.9762 | 2.0191 | met on the schematic |
+| residual offset after trim, sensor imbalance up to 30 fF either way | at most 2 | 1.0442 | fF | slow_cold temp=85 vdd=1.32 | 0.094955 | 1.0442 | met on the schematic |
+| residual offset after trim in the mismatch run | at most 2 | 1.2471 | fF | tt temp=-20 vdd=1.32 sample 8 | 0.33997 | 1.2471 | met on the schematic |
+| nonlinearity over five static steps after trim, full scale 50 fF | at most 0.5 | 0.42525 | % FS | slow_cold temp=-20 | 0.13076 | 0.42525 | met on the schematic |
+| charge amplifier phase shift at the carrier fundamental | at most 5 | 3.4887 | deg | fast_hot temp=85 | 2.0093 | 3.4887 | met on the schematic |
+| high-pass corner of the subthreshold dc feedback at 85 C | at most 8.7 | 1.823 | kHz | fast_hot temp=85 | 1.5334 | 1.823 | met on the schematic |
+| input-referred noise at the carrier, an estimate from .noise | at most 1 | 0.27403 | aF/rtHz | slow_cold temp=85 | 0.18821 | 0.27403 | met on the schematic |
+| input-referred noise at the carrier, stretch | at most 0.5 | 0.27403 | aF/rtHz | slow_cold temp=85 | 0.18821 | 0.27403 | met on the schematic (stretch) |
+| supply current in operation, typical corner | at most 60 | 38.255 | uA | tt | 38.255 | 38.255 | met on the schematic |
+| power in operation, typical corner | at most 75 | 45.906 | uW | tt | 45.906 | 45.906 | met on the schematic |
+| phase margin of the charge amplifier's differential loop | at least 60 | 84.26 | deg | slow_cold temp=-20 | 84.26 | 89.728 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 45 | 63.387 | deg | fast_hot temp=-20 | 63.387 | 72.636 | met on the schematic |
+| power-up to output within 1 mV of its final value | at most 1000 | 270 | us | slow_cold | 180 | 270 | met on the schematic |
+| real-number model against the transistors on sensitivity | at most 2 | 0.55911 | % | slow_cold | 0.12797 | 0.55911 | met on the schematic |
 | self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 | 3.688 | ns | tt | 3.688 | 3.688 | met |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.129 | ns | tt | 0.129 | 0.129 | met |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 3.779 | ns | tt | 3.779 | 3.779 | met |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.13 | ns | tt | 0.13 | 0.13 | met |
 | router violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| return within 1 % of the +25 fF reading after a 100 us shock of +300 fF or -300 fF | at most 300 | 257.45 | us | slow_cold temp=-20 | 107.45 | 257.45 | met on the schematic |
-| reading 0.75 ms after a supply ramp with reset never asserted, against a reset start | at most 0.5 | 0.10123 | % | slow_cold | 0.039644 | 0.10123 | met on the schematic |
-| reading 0.75 ms after a start with both summing nodes at 0.49 V and reset never asserted, against a reset start | at most 0.5 | 0.4485 | % | slow_cold | 0.056655 | 0.4485 | met on the schematic |
-| reading 0.6 ms after a supply ramp with RSTN released at 5 us and the phases held until 100 us, against a start from the operating point | at most 0.5 | 0.13944 | % | slow_cold | 0.001154 | 0.13944 | met on the schematic |
-| RST held from power-up until PHI1 has run 4 carrier periods, with RSTN released before the supply and PHI1 run | at least 40 | 80.003 | us | fast_hot | 80.003 | 80.003 | met on the schematic |
-| routed naicap_ctrl in ngspice: reset state, one frame loaded and RST four PHI1 periods after the copy | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| return within 1 % of the +25 fF reading after a 100 us shock of +300 fF or -300 fF | at most 300 | 267.45 | us | slow_cold temp=-20 | 117.45 | 267.45 | met on the schematic |
+| reading 0.75 ms after a supply ramp with reset never asserted, against a reset start | at most 0.5 | 0.10812 | % | slow_cold | 0.072429 | 0.10812 | met on the schematic |
+| reading 0.75 ms after a start with both summing nodes at 0.49 V and reset never asserted, against a reset start | at most 0.5 | 0.25175 | % | slow_cold | 0.12415 | 0.25175 | met on the schematic |
+| reading 0.6 ms after a supply ramp with RSTN released at 5 us and the phases held until 100 us, against a start from the operating point | at most 0.5 | 0.16293 | % | slow_cold | 0.0014051 | 0.16293 | met on the schematic |
+| RST held from power-up until PHI1 has run 4 carrier periods, with RSTN released before the supply and PHI1 run | at least 40 | 50.005 | us | fast_hot | 50.005 | 50.016 | met on the schematic |
+| channel input-referred noise from 100 Hz to 1 kHz, an estimate from .noise: the amplifier's at the carrier through the chopper's blank, and the low-pass's and followers' | at most 0.5 | 0.40379 | aF/rtHz | slow_cold temp=85 | 0.27412 | 0.40379 | met on the schematic |
+| routed naicap_ctrl in ngspice: reset state, one frame loaded, RST four PHI1 periods after the copy, and the codes read back through SDO | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| real-number model against the transistors on sensitivity at GAIN = 0 and 31, in the session of the mid code | at most 2 | 0.64397 | % | tt | 0.085784 | 0.64397 | met on the schematic |
+| OTA open-loop gain with an output at 0.65 V and at 0.83 V, the ends of the range that the linearity bench sees at slow_cold | at least 72 | 54.159 | dB | slow_cold temp=85 | 54.159 | 67.836 | missed |
 <!-- end of results -->
 
 ### Noise
@@ -202,7 +208,7 @@ The trim runs at 1.2 V and 27 °C with the die's own sensor, and the codes are t
 3. If that sensitivity predicts another code, the other code is read too, and so is the neighbour when the prediction lies within 0.02 code of half-way. The code nearest 2 mV/fF is kept.
 4. OSIGN and OFS cancel the offset left at the chosen gain in measured LSBs. A code beyond 15 (offset) or outside 0 to 31 (gain) is clamped, and the trim bench prints `gain_clamped` and `offset_clamped` as figures.
 
-The trim bench trims two dies in one run, with +30 fF and −30 fF of sensor imbalance. The mid-code step of step 1 goes from +30 fF to −30 fF, so it also reads the second die at rest, and that die's offset code comes from this reading and the LSB of step 2. The later steps go from +30 to +50 fF with the offset cancelled, where the channel's even-order nonlinearity makes the sensitivity about 0.5 % higher than over the step between the dies, so the prediction of step 1 is scaled by 1.005. This only aims the first code to read. Both dies' codes are then read at the point's supply and temperature. In the sign-off run named above a trim point simulated 0.91 to 1.15 ms of the channel (`transient_ms`), and every one of the 44 points read a single gain code.
+The trim bench trims two dies in one run, with +30 fF and −30 fF of sensor imbalance. The mid-code step of step 1 goes from +30 fF to −30 fF, so it also reads the second die at rest, and that die's offset code comes from this reading and the LSB of step 2. The later steps go from +30 to +50 fF with the offset cancelled, where the channel's even-order nonlinearity makes the sensitivity about 0.5 % higher than over the step between the dies, so the prediction of step 1 is scaled by 1.005. This only aims the first code to read. Both dies' codes are then read at the point's supply and temperature. In the sign-off run named above a trim point simulated 1.02 to 1.26 ms of the channel (`transient_ms`), and 40 of the 44 points read a single gain code; the four points of fast_hot read a second one.
 
 Readings of 400 µs each (`make settle`) put the trim bench's readings within 0.08 % of their steps, its held sensitivity within 0.18 % and its offsets within 0.04 fF at slow_cold, 1.08 V and −20 °C, before the arrays were drawn. With the drawn core at tt (`signoff sim benches/long.toml settle --corner tt`, trim of commit 91ee54b) they were within 0.15 % of their steps, the held sensitivity within 0.15 % and the offsets within 0.02 fF.
 
@@ -223,35 +229,35 @@ One die, sample 28, has its gain within 0.04 code of half-way between codes 12 a
 
 ### Power-up
 
-Hold RSTN low while the supply ramps. naicap_ctrl then holds RST high, with the codes at their reset values, until RSTN has been released and PHI1 has run for 6 periods, two through the synchroniser and four more. The start-up bench ramps the supply from 0 V in 20 µs with 25 fF of imbalance and releases RSTN at 50 µs. The output then settles within 1 mV of its final value in the time that the bench reports (`settle_us`), 180 to 260 µs in the sign-off run named above, counted from the start of the ramp.
+Hold RSTN low while the supply ramps. naicap_ctrl then holds RST high, with the codes at their reset values, until RSTN has been released and PHI1 has run for 6 periods, two through the synchroniser and four more. The start-up bench ramps the supply from 0 V in 20 µs with 25 fF of imbalance and releases RSTN at 50 µs. The output then settles within 1 mV of its final value in the time that the bench reports (`settle_us`), 180 to 270 µs in the sign-off run named above, counted from the start of the ramp.
 
-The bench also releases RSTN at 5 µs, while the supply ramps, and holds the phases low until 100 µs. At every corner RST then stays high until 80 µs after the phases start (`early_rst_release_us`), and 0.6 ms after the start the reading is within 0.001 to 0.14 % of a start from the operating point (`early_error_pct`).
+The bench also releases RSTN at 5 µs, while the supply ramps, and holds the phases low until 100 µs. At every corner RST then stays high until 50 µs after the phases start (`early_rst_release_us`), two periods through the synchroniser and four more, and 0.6 ms after the start the reading is within 0.001 to 0.16 % of a start from the operating point (`early_error_pct`). CSN rising with the supply is refused as a frame without SCLK edges, so it restarts no RST, and it sets REFUSED if RSTN was released first.
 
-The dc feedback conducts more the further its ends are apart, in either direction, so a channel that starts without RST, or with its summing nodes held at 0.49 V, also pulls itself back to its working point. The restart bench shows this with RST driven by a bench source, because naicap_ctrl always asserts it: 0.75 ms after the start, the start without RST reads within 0.04 to 0.10 % of a start from the operating point (`norst_error_pct`) and the displaced start within 0.06 to 0.45 % (`displaced_error_pct`), the largest at slow_cold. The displaced start is still moving there, so RST at power-up is required, and with it RSTN low while the supply ramps.
+The dc feedback conducts more the further its ends are apart, in either direction, so a channel that starts without RST, or with its summing nodes held at 0.49 V, also pulls itself back to its working point. The restart bench shows this with RST driven by a bench source, because naicap_ctrl always asserts it: 0.75 ms after the start, the start without RST reads within 0.07 to 0.11 % of a start from the operating point (`norst_error_pct`) and the displaced start within 0.12 to 0.25 % (`displaced_error_pct`), the largest at slow_cold. RST at power-up is still required, and with it RSTN low while the supply ramps, because the logic's own state is unknown without it.
 
 ### Overload
 
-A shock of ±300 fF, six times full scale, saturates the channel. The dc feedback's odd-symmetric conduction keeps the summing nodes' common mode within 4 to 42 mV through it, and the output returns within 1 % of its reading in the time that the overload bench reports (`recovery_us`, 100 µs shocks of +300 fF and −300 fF from a reading at +25 fF): 107 to 257 µs in the sign-off run named above, the longest at slow_cold −20 °C.
+A shock of ±300 fF, six times full scale, saturates the channel. The dc feedback's odd-symmetric conduction keeps the summing nodes' common mode within 2 to 34 mV through it, and the output returns within 1 % of its reading in the time that the overload bench reports (`recovery_us`, 100 µs shocks of +300 fF and −300 fF from a reading at +25 fF, each followed by 400 µs in which the output must stay in the band and end settled): 117 to 267 µs in the sign-off run named above, the longest at slow_cold −20 °C.
 
 ## Area
 
-The macro's area is about 0.088 mm². The OTA and both sides' feedback arrays are drawn, and their areas are the bounding boxes of their layouts. naicap_ctrl's area is the die of its OpenROAD flow. The other cells are still schematics, and their areas are estimates by `make area` (`naicap/area.py`): their MOS devices at the OTA's ratio of drawn area to device area (9.13, guard rings and dummies included), each MIM plate with the margin that the drawn array leaves around its units (1.92 µm a side), and the rhigh resistors and the isolbox at the size of the kit's PCells. A floorplan allowance of 20 % covers the routing between the blocks and the macro's guard ring; it is an assumption, not a drawn figure.
+The macro's area is about 0.134 mm². The OTA and both sides' feedback arrays are drawn, and their areas are the bounding boxes of their layouts. naicap_ctrl's area is the die of its OpenROAD flow. The other cells are still schematics, and their areas are estimates by `make area` (`naicap/area.py`): their MOS devices at the OTA's ratio of drawn area to device area (11.93, guard rings and dummies included), each MIM plate with the margin that the drawn array leaves around its units (1.82 µm a side), and the rhigh resistors and the isolbox at the size of the kit's PCells. A floorplan allowance of 20 % covers the routing between the blocks and the macro's guard ring; it is an assumption, not a drawn figure.
 
 | Block | Instances | Source | Area (µm²) |
 |---|---|---|---|
-| naicap_ota | 1 | drawn | 15005 |
+| naicap_ota | 1 | drawn | 19630 |
 | naicap_cfarray | 1 (both sides) | drawn | 7415 |
-| naicap_dcfb | 2 | estimated | 5130 |
-| naicap_inject | 1 (both sides) | estimated | 3963 |
-| naicap_demod | 1 | estimated | 321 |
-| naicap_lpf | 1 (both sides) | estimated | 20096 |
-| naicap_bias | 1 | estimated | 2995 |
-| naicap_ctrl | 1 | routed, 170 cells | 18155 |
-| Blocks | | 56 % drawn or routed | 73080 |
-| Floorplan allowance, 20 % | | assumed | 14616 |
-| Macro | | | 87697 |
+| naicap_dcfb | 2 | estimated | 6704 |
+| naicap_inject | 1 (both sides) | estimated | 4139 |
+| naicap_demod | 1 | estimated | 420 |
+| naicap_lpf | 1 (both sides) | estimated | 44489 |
+| naicap_bias | 1 | estimated | 3913 |
+| naicap_ctrl | 1 | routed, 282 cells | 24641 |
+| Blocks | | 46 % drawn or routed | 111351 |
+| Floorplan allowance, 20 % | | assumed | 22270 |
+| Macro | | | 133622 |
 
-The figures come from `make area` on commit 3c49d2a, with the layouts and the flow of that tree.
+The figures come from `make area` on commit 6777083, with the layouts and the flow of that tree. The low-pass's capacitors, 2.6 times those of the earlier low-pass for its noise, are a third of the macro.
 
 ## Blocks
 
@@ -274,10 +280,10 @@ The OTA and both sides' feedback arrays are drawn by the Magic scripts `layout/n
 
 | Cell | Area | Matching | Extracted figures |
 |---|---|---|---|
-| naicap_ota | 15005 µm² | input pair 4 + 4 units of 5 fingers as M1 M2 M2 M1 M1 M2 M2 M1 with dummies at both ends, folding PMOS 26 single fingers interleaved with dummies, a guard ring around every row | open-loop gain 79.3 dB at tt, 76.3 dB at slow_cold, 79.8 dB at fast_hot, 834 fF of wiring |
-| naicap_cfarray | 7415 µm² | 18 columns of 10 units, P × 4, dummy, N × 8, dummy, P × 4, every bit but bit 0 point-symmetric about the centre, a VCM Metal5 grid around every unit, a VCM TopMetal1 column between the sides, a substrate ring | Cf(0) 115.2 fF and Cf(15) 150.7 fF at tt, mean step 2.36 fF, every step within 0.07 LSB of it, Cf(0)/step 48.7 at all three corners |
+| naicap_ota | 19630 µm² | input pair common-centroid over two rows (M1 M2 M2 M1 over M2 M1 M1 M2) with dummies at the ends, CMFB sense devices with dummies at both ends, output sinks, CMFB tails and NMOS output cascodes as single-finger units interleaved ABBA between dummies, folding PMOS single fingers interleaved with dummies, a guard ring around every row | open-loop gain 79.3 dB at tt, 74.7 dB at slow_cold, 80.3 dB at fast_hot |
+| naicap_cfarray | 7415 µm² | 18 columns of 10 units, P × 4, dummy, N × 8, dummy, P × 4, every bit point-symmetric about the centre but bit 0, whose N unit sits at column 5 so that both sides' fixed units have their centroids 0.04 columns apart (8.61 and 8.57), a VCM Metal5 grid around every unit, a VCM TopMetal1 column between the sides, a substrate ring | Cf(0) 115.2 fF and Cf(15) 150.7 fF at tt, mean step 2.36 fF |
 
-The areas come from those two sign-off runs of this version. The drawn unit of the array carries about 0.21 fF of its own TopMetal1 over its bottom plate, which is why 49 fixed units give the planned Cf. The array's VCM grid puts about 130 to 150 fF from each output to VCM.
+The areas and gains come from those two sign-off runs in the clean-clone run of commit 6777083. The drawn unit of the array carries about 0.21 fF of its own TopMetal1 over its bottom plate, which is why 49 fixed units give the planned Cf. The array's VCM grid puts about 130 to 150 fF from each output to VCM.
 
 ![Layout of the OTA](naicap_ota_layout.png)
 
