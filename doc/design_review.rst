@@ -266,7 +266,7 @@ The channel of commit a64f318 was run again as a designer and an integrator woul
      - The headline noise was the amplifier's alone. The kit's rhigh makes its thermal noise (one 5.53 MΩ resistor gives 4kTR exactly), and the low-pass's two 5.05 MΩ resistors a side added about 0.30 aF/√Hz at baseband, referred to the input, as much as the amplifier. With the chopper's blank the channel read 0.36 to 0.52 aF/√Hz, over the specification's stretch level at slow_cold 85 °C.
      - serious
      - The low-pass has R1 = R2 = 2.1 MΩ with C1 = 10.5 pF and C2 = 4.7 pF a side (18 and 8 MIM units, 2.6 times the capacitance), a follower of 8/20 µm and sinks of 2/20 µm against flicker noise, at the same 4 µA. Gain ahead of the low-pass was weighed and not taken: half the Cf would swing the OTA outputs 0.1 V further on top of the reset step, past 0.63 to 0.87 V at slow_cold, halve the feedback factor and so need about twice the OTA's current to settle within the blank, and make one gain unit a 1.6 % step against the ±0.8 % budget. An attenuator after the chopper would need its own reference and current. The cost is area: the low-pass grows from about 20,100 to 43,600 µm² (estimate).
-     - Project row ``channel_noise`` (``benches/channel_noise.sp``, at most 0.5 aF/√Hz, every corner at −20 and 85 °C), an estimate that says so: the amplifier's .noise at the odd harmonics of the carrier weighted by the chopper's waveform (a factor of 1.100 to 1.103 from PHI1's timing, against 1/√0.788 = 1.126 for white noise), with the low-pass's and followers' .noise at 100 Hz to 1 kHz in quadrature, R1's share raised by the blank, one rhigh checked against 4kTR. 0.274 to 0.404 aF/√Hz in the sign-off run of commit 6777083; the 0.35 aim is missed at 85 °C, where the amplifier alone gives 0.28 to 0.30 after the blank. The model's 100 ms records over four fixed seed pairs check the estimate (datasheet, Noise).
+     - Project row ``channel_noise`` (``benches/channel_noise.sp``, at most 0.5 aF/√Hz, every corner at −20 and 85 °C), an estimate that says so: the amplifier's .noise at the odd harmonics of the carrier weighted by the chopper's waveform (a factor of 1.100 to 1.102 from PHI1's timing, against 1/√0.788 = 1.126 for white noise), with the low-pass's and followers' .noise at 100 Hz to 1 kHz in quadrature, R1's share raised by the blank, one rhigh checked against 4kTR. 0.274 to 0.404 aF/√Hz in the sign-off run of commit 6777083; the 0.35 aim is missed at 85 °C, where the amplifier alone gives 0.28 to 0.30 after the blank. The model's 100 ms records over four fixed seed pairs check the estimate (datasheet, Noise).
    * - F4
      - In the channel bench at tt the +25 fF level was still falling in its window (49.09, 48.63 and 48.32 mV over the periods ending at 200, 210 and 220 µs), about +0.3 % on the sensitivity, and no check saw it. In the overload bench at slow_cold −20 °C the output entered the 1 % band about 40 µs before each window ended, so a slow exit after the window would have passed.
      - serious

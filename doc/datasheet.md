@@ -160,12 +160,12 @@ From the sign-off run of commit 6777083 (signoff run signoff/naicap.toml by .ci/
 
 The channel's input-referred noise at baseband, from 100 Hz to 1 kHz, is the row `channel_noise` in the tables above. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient, and `.noise` cannot run the chopper. The noise bench (`benches/channel_noise.sp`) adds two parts in quadrature:
 
-- The amplifier's noise at the carrier. `.noise` runs with PHI1 held high at the carrier's odd harmonics up to 4.9 MHz, and each is weighted by the chopper's waveform, which is closed for 78.8 % of each period because of the 1 µs blank after each carrier edge. For white noise that would raise the density by 1/√0.788 = 1.126, and with the amplifier's closed-loop pole it comes to 1.100 to 1.103. Square-wave demodulation alone passes white noise with a factor of exactly 1, so the factor is the blank's, not the chopper's folding.
+- The amplifier's noise at the carrier. `.noise` runs with PHI1 held high at the carrier's odd harmonics up to 4.9 MHz, and each is weighted by the chopper's waveform, which is closed for 78.8 % of each period because of the 1 µs blank after each carrier edge. For white noise that would raise the density by 1/√0.788 = 1.126, and with the amplifier's closed-loop pole it comes to 1.100 to 1.102. Square-wave demodulation alone passes white noise with a factor of exactly 1, so the factor is the blank's, not the chopper's folding.
 - The low-pass's resistors and followers at baseband, behind a closed chopper, with R1's share raised by the blank, in which no current flows in it.
 
 Both parts are referred to the input through the amplifier's ac sensitivity times the low-pass gain, which is 2 to 4 % below the channel bench's sensitivity, so the estimate errs high. The locked noise rows (`noise`, `noise_stretch`) judge the amplifier alone at the carrier, as the differential output noise density at 100 kHz divided by the amplifier's own sensitivity in the same bench (0.3 V ac carrier, 10 fF).
 
-The model's 100 ms records check the estimate. With four fixed pairs of seeds, the whole model reads within 0.96 to 1.03 of the estimate at the three corners, and the four seeds of one corner differ by about 6 % of their mean (the records below). One seed alone therefore says a figure only to within several per cent.
+The model's 100 ms records check the estimate. With four fixed pairs of seeds, the whole model reads within 0.97 to 1.02 of the estimate at the three corners, and the four seeds of one corner spread by about 6 % of their mean (the records under Real-number model). One seed alone therefore says a figure only to within several per cent.
 
 ### Supply ripple
 
@@ -183,19 +183,19 @@ Ripple at the carrier's frequency and phase, or locked to its edges, is demodula
 
 `model/naicap_model.sv` is a real-number model of the channel for Icarus. It carries the charge amplifier's gain from the Cf code, its dc feedback's high-pass and its phase at the carrier, the offset of the sensor and of the injection code, the OTA's output range, the chopper with its loss and blank, the Sallen-Key low-pass with its two capacitor nodes, and the noise of the amplifier and of the low-pass resistors as fixed-seed sequences. The model bench takes every parameter from block runs at the point's corner, the fixed part of the feedback from the charge amplifier's own windows at GAIN = 0, 15 and 31. It then runs the transistor channel in one ngspice session at GAIN = 15, 0 and 31, each at +25 and −25 fF with RST for 4 carrier periods on each change and each reading settled, runs the model through the same segments, and prints the difference of their sensitivities at the mid code (`model.sensitivity_error_pct`) and the worse of the two ends (`model.code_ends_error_pct`). Its figures at the three corners are in the tables above.
 
-The long records run on the model (`make model-noise` and `make model-linearity`, commit 954f766, parameters from block runs with the OTA and arrays extracted).
+The long noise records run on the model (`make model-noise` on commit e8e1470, parameters from block runs with the OTA and arrays extracted), each 100 ms long at the corner's own temperature, once for each of four fixed pairs of seeds. The densities are means over 100 Hz to 1 kHz, referred to the input through the model's own sensitivity.
 
-| Corner | Amplifier alone, output | Amplifier alone, input-referred | .noise estimate | Whole model, output | Whole model, input-referred | Whole model, output rms |
+| Corner | Whole model, mean of four seeds | Least and greatest seed | Spread | Channel estimate (noise bench) | Model over estimate | Amplifier alone, over its .noise at the carrier |
 |---|---|---|---|---|---|---|
-| tt | 523 nV/√Hz | 0.271 aF/√Hz | 0.225 aF/√Hz | 1107 nV/√Hz | 0.573 aF/√Hz | 196 µV |
-| slow_cold | 466 nV/√Hz | 0.253 aF/√Hz | 0.205 aF/√Hz | 1166 nV/√Hz | 0.633 aF/√Hz | 172 µV |
-| fast_hot | 599 nV/√Hz | 0.293 aF/√Hz | 0.254 aF/√Hz | 1041 nV/√Hz | 0.510 aF/√Hz | 226 µV |
+| tt, 27 °C | 0.335 aF/√Hz | 0.320 to 0.364 | 6.1 % | 0.333 aF/√Hz | 1.005 | 1.18 |
+| slow_cold, −20 °C | 0.341 aF/√Hz | 0.327 to 0.371 | 6.0 % | 0.335 aF/√Hz | 1.019 | 1.20 |
+| fast_hot, 85 °C | 0.332 aF/√Hz | 0.315 to 0.361 | 6.2 % | 0.341 aF/√Hz | 0.973 | 1.12 |
 
-Each record is 100 ms long, and the densities are means over 100 Hz to 1 kHz. The model's amplifier noise is 1.16 to 1.23 times the .noise estimate, which holds the amplifier in one chopper phase; the difference is taken to be noise folded from the carrier's harmonics by the chopper, which was not run apart. The low-pass resistors' share is sized from the low-pass bench's integrated noise and enters in series with R2, so it is right at low frequency and overstated near the low-pass's 10 kHz corner, and so is the rms. The model has no flicker noise.
+The spread is the greatest seed's distance from the least over the mean, so one record of 100 ms says a density only to within several per cent, and the same seed reads high at every corner. The model's amplifier alone reads 1.12 to 1.20 times the amplifier's .noise at the carrier, where the blank and the closed-loop pole give 1.11; the rest lies within the scatter of four seeds. The low-pass's noise is taken from its density at baseband, half of it on R1 gated by the blank. The model has no flicker noise.
 
-The sweep over ±50 fF in steps of 2.5 fF, 300 µs a level, deviates from its line by 0.0006 % FS at tt, 0.040 % at slow_cold and 0.0015 % at fast_hot. The model has no curvature apart from the OTA's clamp, and the slow_cold figure is the first level after the reset, not yet settled. The channel's nonlinearity on transistors is the row in the tables above.
+The sweep over ±50 fF in steps of 2.5 fF, 300 µs a level (`make model-linearity` on commit 954f766, before the low-pass was redesigned), deviates from its line by 0.0006 % FS at tt, 0.040 % at slow_cold and 0.0015 % at fast_hot. The model has no curvature apart from the OTA's clamp, and the slow_cold figure is the first level after the reset, not yet settled. The channel's nonlinearity on transistors is the row in the tables above.
 
-![Output noise of the model at the three corners, with the amplifier's .noise estimate](model_noise.png)
+![Output noise of the model at the three corners, mean of four seeds, with the channel's and the amplifier's estimates](model_noise.png)
 
 ![Linearity error of the model over ±50 fF](model_linearity.png)
 
