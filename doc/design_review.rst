@@ -353,7 +353,7 @@ The sign-off counts its cost in CPU, because CI may have 2 cores. Every change o
      - chgtol 1e-12 with 100 ns steps against 20 ns steps
      - 26 s against 65 s, windows within 0.01 %
 
-The clean-clone ``.ci/run`` of commit 6777083 printed 170 CPU-minutes (168.3 user, 1.9 system) on this 8-core machine, against 228 to 263 for the same content before these settings and 485 on the review's machine, and 1804 s of wall time for ``signoff/naicap.toml``. It does not meet the 120 CPU-minutes that a 2-core CI needs. The benches' shares in that run, from the times of their run folders:
+The clean-clone ``.ci/run`` of commit 6777083 printed 170 CPU-minutes (168.3 user, 1.9 system) on this 8-core machine, against 228 to 263 for the same content before these settings and 485 on the review's machine, and 1804 s of wall time for ``signoff/naicap.toml``. A second clean-clone run, of commit 8d4fe4d, gave identical figures in 205 CPU-minutes and 2143 s. It does not meet the 120 CPU-minutes that a 2-core CI needs. The benches' shares in that run, from the times of their run folders:
 
 .. list-table::
    :header-rows: 1

@@ -78,7 +78,7 @@ make test
 
 CI (`.ci/run`) installs what it uses, netlists and draws the cells, runs naicap_ctrl through its flow and compiles its routed netlist for the channel benches (`make gates`), runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` and its own CPU time.
 
-The sign-off's cost is counted in CPU, because CI's machine may have only 2 cores and 120 minutes. The clean-clone run named above printed 170 CPU-minutes for the whole of `.ci/run` (168.3 user and 1.9 system), with 1804 s of wall time for `signoff/naicap.toml` on 8 cores; the trim's 44 points alone took about 71 of them. That is more than the 120 CPU-minutes within which a 2-core machine would finish in CI's two hours, so the sign-off does not fit a 2-core CI yet. The same content took 228 to 263 CPU-minutes before the settings below. The settings of each bench were chosen from measured runs against runs at tight tolerances, and the profile is in the design review (Cost of the sign-off). Long records are make targets outside CI: `make creep` (4 ms at full scale), `make settle` (the trim's readings against 400 µs ones), `make mismatch` (the trim over 30 mismatch samples), `make gaincode` (the sensitivity over the gain code), `make crossed` (the blocks and the channel at crossed corners), `make model-noise` and `make model-linearity` (100 ms noise records over four seeds and a ±50 fF sweep on the model), `make psrr` (supply ripple referred to the input) and `make area` (the macro's area).
+The sign-off's cost is counted in CPU, because CI's machine may have only 2 cores and 120 minutes. The clean-clone run named above printed 170 CPU-minutes for the whole of `.ci/run` (168.3 user and 1.9 system), with 1804 s of wall time for `signoff/naicap.toml` on 8 cores, and the trim's 44 points alone took about 71 of them. A second clean-clone run, of commit 8d4fe4d, gave the same figures in 205 CPU-minutes and 2143 s, so the machine's own speed moves the count by a fifth. That is more than the 120 CPU-minutes within which a 2-core machine would finish in CI's two hours, so the sign-off does not fit a 2-core CI yet. The same content took 228 to 263 CPU-minutes before the settings below. The settings of each bench were chosen from measured runs against runs at tight tolerances, and the profile is in the design review (Cost of the sign-off). Long records are make targets outside CI: `make creep` (4 ms at full scale), `make settle` (the trim's readings against 400 µs ones), `make mismatch` (the trim over 30 mismatch samples), `make gaincode` (the sensitivity over the gain code), `make crossed` (the blocks and the channel at crossed corners), `make model-noise` and `make model-linearity` (100 ms noise records over four seeds and a ±50 fF sweep on the model), `make psrr` (supply ripple referred to the input) and `make area` (the macro's area).
 
 ## Requirements
 
