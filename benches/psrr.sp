@@ -32,11 +32,17 @@ x1 vdd outp outn car inp inn naicap_tb dc=25
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
+if run = 0
+  tran 200n 600u
+  wrdata carrier.txt v(outp) v(outn) v(vdd)
+end
+if run = 1
+  tran 200n 600u
+  wrdata edges.txt v(outp) v(outn) v(vdd)
+end
 if run = 2
   tran 200n 1300u
-else
-  tran 200n 600u
+  wrdata slow.txt v(outp) v(outn) v(vdd)
 end
-wrdata psrr.txt v(outp) v(outn) v(vdd)
 .endc
 .end

@@ -225,47 +225,40 @@ def run_settle():
 
 STARTUP_DECK = "benches/startup.sp"
 STARTUP_RUNS = ["normal", "ramp", "early"]
-
-
-def run_startup():
-    """The start-up deck once for each start, then its figures."""
-    folder = Path(spice.environment("SIGNOFF_DIR"))
-    header = spice.environment("SIGNOFF_HEADER")
-    netlist = spice.environment("SIGNOFF_NETLIST")
-    deck = spice.wrapped_deck(STARTUP_DECK, header, netlist)
-    for index, name in enumerate(STARTUP_RUNS):
-        progress(f"start-up run {name}")
-        path = folder / f"{name}.sp"
-        path.write_text(deck.replace("\n.param startrun=0\n", f"\n.param startrun={index}\n", 1))
-        spice.write_spiceinit(folder)
-        spice.run_spice(path, folder)
-        if not (folder / f"{name}.txt").exists():
-            raise spice.SpiceError(f"start-up run {name} wrote no waveform")
-    post.startup(folder)
-
-
 PSRR_DECK = "benches/psrr.sp"
 PSRR_RUNS = ["carrier", "edges", "slow"]
 
 
-def run_psrr():
-    """The supply ripple deck once for each ripple, then its figures."""
+def run_variants(deck, parameter, names):
+    """Run a deck once for each name, with its parameter at the name's index.
+
+    The co-simulated logic runs once in an ngspice session, so a deck with
+    naicap_ctrl runs each of its cases in a session of its own; each writes
+    NAME.txt.
+    """
     folder = Path(spice.environment("SIGNOFF_DIR"))
-    deck = spice.wrapped_deck(PSRR_DECK, spice.environment("SIGNOFF_HEADER"),
+    text = spice.wrapped_deck(deck, spice.environment("SIGNOFF_HEADER"),
                               spice.environment("SIGNOFF_NETLIST"))
+    default = f"\n.param {parameter}=0\n"
+    if default not in text:
+        raise spice.SpiceError(f"{deck}: no '.param {parameter}=0' line to set")
     spice.write_spiceinit(folder)
-    for index, name in enumerate(PSRR_RUNS):
-        progress(f"ripple run {name}")
-        path = folder / f"psrr_{name}.sp"
-        text = deck.replace("\n.param psrrrun=0\n", f"\n.param psrrrun={index}\n", 1)
-        text = text.replace("wrdata psrr.txt", f"wrdata psrr_{name}.txt", 1)
-        if f"psrrrun={index}" not in text or f"psrr_{name}.txt" not in text:
-            raise spice.SpiceError(f"{PSRR_DECK}: no psrrrun parameter or wrdata line to set")
-        path.write_text(text)
+    for index, name in enumerate(names):
+        progress(f"run {name} of {deck}")
+        path = folder / f"{name}.sp"
+        path.write_text(text.replace(default, f"\n.param {parameter}={index}\n", 1))
         spice.run_spice(path, folder)
-        if not (folder / f"psrr_{name}.txt").exists():
-            raise spice.SpiceError(f"ripple run {name} wrote no waveform")
-    post.psrr(folder)
+        if not (folder / f"{name}.txt").exists():
+            raise spice.SpiceError(f"run {name} of {deck} wrote no waveform")
+    return folder
+
+
+def run_startup():
+    post.startup(run_variants(STARTUP_DECK, "startrun", STARTUP_RUNS))
+
+
+def run_psrr():
+    post.psrr(run_variants(PSRR_DECK, "psrrrun", PSRR_RUNS))
 
 
 def _readings(session):

@@ -51,6 +51,11 @@ CHANNEL_NOISE_DECK = "benches/channel_noise.sp"
 # each reading held until its last two carrier periods agree
 AGREEMENT_SETTLE = dict(settle_first=130e-6, settle_step=130e-6, settle_reset=130e-6)
 
+# the agreement's codes and their two sensor levels in fF, in the session's
+# order; the first level of each code continues the last one, so the sensor
+# steps only where the code stays
+AGREEMENT_CODES = ((MID_GAIN, (25.0, -25.0)), (0, (-25.0, 25.0)), (GAIN_MAX, (25.0, -25.0)))
+
 # the model's own run for the noise and linearity records: RST until
 # 20 us, +25 fF to 220 us, -25 fF to 420 us
 CHANNEL_STEP_US = 220.0
@@ -394,20 +399,24 @@ def transistor_codes(folder, header, netlist):
     -25 fF at each code, RST for four carrier periods on each change, and
     each reading held until its last two carrier periods agree.
     """
-    requests = []
-    for gain, levels in ((MID_GAIN, (25.0, -25.0)), (0, (-25.0, 25.0)), (GAIN_MAX, (25.0, -25.0))):
-        requests += [(trim.Codes(gain=gain), level) for level in levels]
+    requests = [(trim.Codes(gain=gain), level) for gain, levels in AGREEMENT_CODES
+                for level in levels]
     with spice.Session(folder, header, netlist, spice.Sensor(0.0, [CHANNEL_STEP_FF / 2]),
                        "codes") as session:
         values = spice.Channel(session, **AGREEMENT_SETTLE).measure(requests)
         segments = list(session.segments)
+    return code_sensitivities(values), segments
+
+
+def code_sensitivities(readings):
+    """Sensitivity in mV/fF at each code of AGREEMENT_CODES, from its two readings in V."""
+    if len(readings) != 2 * len(AGREEMENT_CODES):
+        raise ModelError(f"{len(readings)} readings for {len(AGREEMENT_CODES)} codes")
     sensitivities = {}
-    for index in range(0, len(requests), 2):
-        codes = requests[index][0]
-        first, second = values[index:index + 2]
-        levels = requests[index][1], requests[index + 1][1]
-        sensitivities[codes.gain] = (first - second) / (levels[0] - levels[1]) * 1e3
-    return sensitivities, segments
+    for position, (gain, (first_ff, second_ff)) in enumerate(AGREEMENT_CODES):
+        first, second = readings[2 * position:2 * position + 2]
+        sensitivities[gain] = (first - second) / (first_ff - second_ff) * 1e3
+    return sensitivities
 
 
 def model_segments(segments):
@@ -439,12 +448,9 @@ def run_agreement():
     progress("model through the same segments")
     stimulus = model_segments(segments)
     means = run_model(image, params, stimulus, folder, "codes")
-    readings = [mean for mean, segment in zip(means, stimulus) if not segment[2]]
+    models = code_sensitivities([mean for mean, segment in zip(means, stimulus) if not segment[2]])
     errors = {}
-    for position, gain in enumerate((MID_GAIN, 0, GAIN_MAX)):
-        first, second = readings[2 * position:2 * position + 2]
-        levels = (25.0, -25.0) if gain != 0 else (-25.0, 25.0)
-        model = (first - second) / (levels[0] - levels[1]) * 1e3
+    for gain, model in models.items():
         errors[gain] = sensitivity_error_pct(model, transistors[gain])
         report(f"model_sensitivity_code_{gain}_mv_per_ff", model)
         report(f"transistor_sensitivity_code_{gain}_mv_per_ff", transistors[gain])

@@ -285,7 +285,7 @@ def slow_ripple(run, frequency=SLOW_RIPPLE_HZ):
 
 def psrr(folder):
     names = ["v(outp)", "v(outn)", "v(vdd)"]
-    runs = {name: measure.read_wrdata(folder / f"psrr_{name}.txt", names)
+    runs = {name: measure.read_wrdata(folder / f"{name}.txt", names)
             for name in ("carrier", "edges", "slow")}
     shifts = {}
     for name in ("carrier", "edges"):

@@ -278,3 +278,20 @@ def test_noise_records_use_distinct_fixed_seeds():
     assert len(pairs) >= 3
     assert len({amp for amp, _ in pairs}) == len(pairs)
     assert len({lpf for _, lpf in pairs}) == len(pairs)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_code_sensitivities_take_each_code_with_its_own_levels(order):
+    # 2.0, 2.5 and 1.6 mV/fF at codes 15, 0 and 31, offset 1 mV
+    known = {model.MID_GAIN: 2.0e-3, 0: 2.5e-3, model.GAIN_MAX: 1.6e-3}
+    readings = []
+    for gain, levels in model.AGREEMENT_CODES:
+        readings += [known[gain] * level * order + 1e-3 for level in levels]
+    found = model.code_sensitivities(readings)
+    for gain, value in known.items():
+        assert found[gain] == pytest.approx(value * 1e3 * order)
+
+
+def test_code_sensitivities_need_every_reading():
+    with pytest.raises(model.ModelError):
+        model.code_sensitivities([0.05, -0.05, 0.06])

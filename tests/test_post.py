@@ -264,7 +264,7 @@ def ripple_runs(folder, carrier_shift=0.0, edge_shift=0.0, slow_amplitude=0.0):
             output[after] += edge_shift
         else:
             output[after] += slow_amplitude * np.sin(2 * np.pi * 1e3 * (time[after] - post.RIPPLE_START))
-        write(folder / f"psrr_{name}.txt", time, {
+        write(folder / f"{name}.txt", time, {
             "v(outp)": 0.4 + output / 2, "v(outn)": 0.4 - output / 2, "v(vdd)": np.full_like(time, 1.2)})
 
 
@@ -282,7 +282,7 @@ def test_ripple_shifts_referred_to_the_input(tmp_path, capsys, shifts):
 
 def test_ripple_run_still_moving_fails(tmp_path):
     ripple_runs(tmp_path)
-    text = (tmp_path / "psrr_carrier.txt").read_text().splitlines()
+    text = (tmp_path / "carrier.txt").read_text().splitlines()
     rows = [line.split() for line in text[1:]]
     for row in rows:
         time = float(row[0])
@@ -290,13 +290,13 @@ def test_ripple_run_still_moving_fails(tmp_path):
             drift = (time - 580e-6) * 30.0
             row[1] = f"{float(row[1]) + drift / 2:.12e}"
             row[2] = f"{float(row[2]) - drift / 2:.12e}"
-    (tmp_path / "psrr_carrier.txt").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    (tmp_path / "carrier.txt").write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
     with pytest.raises(MeasureError):
         post.psrr(tmp_path)
 
 
 def test_missing_ripple_run_fails(tmp_path):
     ripple_runs(tmp_path)
-    (tmp_path / "psrr_slow.txt").unlink()
+    (tmp_path / "slow.txt").unlink()
     with pytest.raises(MeasureError):
         post.psrr(tmp_path)

@@ -170,3 +170,46 @@ def test_spice_run_passes_stepping_warnings_and_fails_on_aborts(tmp_path, monkey
         monkeypatch.setattr(spice.subprocess, "run", fake(text))
         with pytest.raises(spice.SpiceError):
             spice.run_spice(deck, tmp_path)
+
+
+def variant_point(tmp_path, monkeypatch, deck_text):
+    for name in ("header", "netlist"):
+        (tmp_path / f"{name}.spice").write_text(f"* {name}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    deck = tmp_path / "cases.sp"
+    deck.write_text(deck_text)
+    return deck
+
+
+def test_deck_variants_run_each_case_with_its_index(tmp_path, monkeypatch):
+    from naicap import benches
+    deck = variant_point(tmp_path, monkeypatch, "cases\n.param case=0\nr1 a 0 1k\n.end\n")
+    seen = []
+
+    def fake_run(path, folder):
+        seen.append(path.read_text().count(".param case=1"))
+        (folder / f"{path.stem}.txt").write_text("time v(a)\n0 0\n")
+        return ""
+    monkeypatch.setattr(spice, "run_spice", fake_run)
+    benches.run_variants(str(deck), "case", ["first", "second"])
+    assert seen == [0, 1]
+    assert (tmp_path / "second.sp").read_text().count(".param case=1") == 1
+
+
+@pytest.mark.parametrize("deck_text", ["cases\nr1 a 0 1k\n.end\n", "cases\n.param case=2\n.end\n"])
+def test_deck_variants_without_their_parameter_fail(tmp_path, monkeypatch, deck_text):
+    from naicap import benches
+    deck = variant_point(tmp_path, monkeypatch, deck_text)
+    monkeypatch.setattr(spice, "run_spice", lambda path, folder: "")
+    with pytest.raises(spice.SpiceError):
+        benches.run_variants(str(deck), "case", ["first"])
+
+
+def test_deck_variant_that_writes_no_waveform_fails(tmp_path, monkeypatch):
+    from naicap import benches
+    deck = variant_point(tmp_path, monkeypatch, "cases\n.param case=0\n.end\n")
+    monkeypatch.setattr(spice, "run_spice", lambda path, folder: "")
+    with pytest.raises(spice.SpiceError):
+        benches.run_variants(str(deck), "case", ["first"])

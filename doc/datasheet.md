@@ -160,16 +160,16 @@ From the sign-off run of commit 6777083 (signoff run signoff/naicap.toml by .ci/
 
 The channel's input-referred noise at baseband, from 100 Hz to 1 kHz, is the row `channel_noise` in the tables above. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient, and `.noise` cannot run the chopper. The noise bench (`benches/channel_noise.sp`) adds two parts in quadrature:
 
-- The amplifier's noise at the carrier. `.noise` runs with PHI1 held high at the carrier's odd harmonics up to 4.9 MHz, and each is weighted by the chopper's waveform, which is closed for 78.8 % of each period because of the 1 µs blank after each carrier edge. For white noise that would raise the density by 1/√0.788 = 1.126, and with the amplifier's closed-loop pole it comes to 1.100 to 1.102. Square-wave demodulation alone passes white noise with a factor of exactly 1, so the factor is the blank's, not the chopper's folding.
+- The amplifier's noise at the carrier. `.noise` runs with PHI1 held high at the carrier's odd harmonics up to 4.9 MHz, and each is weighted by the chopper's waveform, which is closed for 78.8 % of each period because of the 1 µs blank after each carrier edge. For white noise that would raise the density by 1/√0.788 = 1.126, and with the amplifier's closed-loop pole it comes to 1.100 to 1.102 in the sign-off run named above. Square-wave demodulation alone passes white noise with a factor of exactly 1, so the factor is the blank's, not the chopper's folding.
 - The low-pass's resistors and followers at baseband, behind a closed chopper, with R1's share raised by the blank, in which no current flows in it.
 
-Both parts are referred to the input through the amplifier's ac sensitivity times the low-pass gain, which is 2 to 4 % below the channel bench's sensitivity, so the estimate errs high. The locked noise rows (`noise`, `noise_stretch`) judge the amplifier alone at the carrier, as the differential output noise density at 100 kHz divided by the amplifier's own sensitivity in the same bench (0.3 V ac carrier, 10 fF).
+Both parts are referred to the input through the amplifier's ac sensitivity times the low-pass gain, which lies below the channel bench's sensitivity at the same corner (1.81 against 1.82 mV/fF at slow_cold −20 °C, 1.89 against 2.05 mV/fF at fast_hot 85 °C, in the sign-off run named above), so the estimate errs high. The locked noise rows (`noise`, `noise_stretch`) judge the amplifier alone at the carrier, as the differential output noise density at 100 kHz divided by the amplifier's own sensitivity in the same bench (0.3 V ac carrier, 10 fF).
 
-The model's 100 ms records check the estimate. With four fixed pairs of seeds, the whole model reads within 0.97 to 1.02 of the estimate at the three corners, and the four seeds of one corner spread by about 6 % of their mean (the records under Real-number model). One seed alone therefore says a figure only to within several per cent.
+The model's 100 ms records check the estimate. With four fixed pairs of seeds, the whole model reads within 0.97 to 1.02 of the estimate at the three corners, and the four seeds of one corner scatter with a standard deviation of about 6 % of their mean (the records under Real-number model). One seed alone therefore says a figure only to within several per cent.
 
 ### Supply ripple
 
-The input cascodes' gates sit on VDD and naicap_ctrl switches on the same VDD, so ripple on the supply reaches the reading. `make psrr` runs the channel at tt with naicap_ctrl clocking, +25 fF of imbalance, and 10 mV of ripple added to VDD from 300 µs, once as a sine at the carrier in phase with CAR, once as a 20 ns dip at every edge of PHI1 and PHI2, and once as a sine at 1 kHz. The shift of the settled reading, or the 1 kHz amplitude at the output, referred to the input, is in the table (commit 6777083).
+The input cascodes' gates sit on VDD and naicap_ctrl switches on the same VDD, so ripple on the supply reaches the reading. `make psrr` runs the channel at tt (OTA and feedback arrays extracted, the other cells on their schematics) with naicap_ctrl clocking, +25 fF of imbalance, and 10 mV of ripple added to VDD from 300 µs, once as a sine at the carrier in phase with CAR, once as a 20 ns dip at every edge of PHI1 and PHI2, and once as a sine at 1 kHz. The shift of the settled reading, or the 1 kHz amplitude at the output, referred to the input, is in the table (commit 6777083).
 
 | Ripple | Effect at the output | Referred to the input |
 |---|---|---|
@@ -191,7 +191,7 @@ The long noise records run on the model (`make model-noise` on commit e8e1470, p
 | slow_cold, −20 °C | 0.341 aF/√Hz | 0.327 to 0.371 | 6.0 % | 0.335 aF/√Hz | 1.019 | 1.20 |
 | fast_hot, 85 °C | 0.332 aF/√Hz | 0.315 to 0.361 | 6.2 % | 0.341 aF/√Hz | 0.973 | 1.12 |
 
-The spread is the greatest seed's distance from the least over the mean, so one record of 100 ms says a density only to within several per cent, and the same seed reads high at every corner. The model's amplifier alone reads 1.12 to 1.20 times the amplifier's .noise at the carrier, where the blank and the closed-loop pole give 1.11; the rest lies within the scatter of four seeds. The low-pass's noise is taken from its density at baseband, half of it on R1 gated by the blank. The model has no flicker noise.
+The spread is the four seeds' standard deviation over their mean, so one record of 100 ms says a density only to within several per cent, and the same seed reads high at every corner. The model's amplifier alone reads 1.12 to 1.20 times the amplifier's .noise at the carrier, where the blank and the closed-loop pole give 1.11; the rest lies within the scatter of four seeds. The low-pass's noise is taken from its density at baseband, half of it on R1 gated by the blank. The model has no flicker noise.
 
 The sweep over ±50 fF in steps of 2.5 fF, 300 µs a level (`make model-linearity` on commit 954f766, before the low-pass was redesigned), deviates from its line by 0.0006 % FS at tt, 0.040 % at slow_cold and 0.0015 % at fast_hot. The model has no curvature apart from the OTA's clamp, and the slow_cold figure is the first level after the reset, not yet settled. The channel's nonlinearity on transistors is the row in the tables above.
 

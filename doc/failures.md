@@ -195,3 +195,5 @@ Each entry is a failure met while designing the channel, with its cause and the 
 **Back-to-back frames with no CSN high time.** With a frame marked on both CSN edges, a CSN rise and fall at the same instant is a race, and a read right after a write returned zeros in the first bench runs. The datasheet and the constraints require CSN high and low for at least 100 ns, and the bench keeps CSN high for one SCLK period between frames.
 
 **X-optimism in the logic.** An `if` on an unknown condition takes its else branch in simulation, so without RSTN the channel's RST read a known 0 while the codes were unknown. The next-state logic uses the conditional operator, and the reset test fails when RST reads known while the codes are unknown.
+
+**OTA bench voided by unsaved probes.** The common-mode loop's new probe vectors were left out of the OTA bench's `.save` list, so its measures found no data and signoff voided the run. They are saved now.
