@@ -233,7 +233,7 @@ Hold RSTN low while the supply ramps. naicap_ctrl then holds RST high, with the 
 
 The bench also releases RSTN at 5 µs, while the supply ramps, and holds the phases low until 100 µs. At every corner RST then stays high until 50 µs after the phases start (`early_rst_release_us`), two periods through the synchroniser and four more, and 0.6 ms after the start the reading is within 0.001 to 0.16 % of a start from the operating point (`early_error_pct`). CSN rising with the supply is refused as a frame without SCLK edges, so it restarts no RST, and it sets REFUSED if RSTN was released first.
 
-The dc feedback conducts more the further its ends are apart, in either direction, so a channel that starts without RST, or with its summing nodes held at 0.49 V, also pulls itself back to its working point. The restart bench shows this with RST driven by a bench source, because naicap_ctrl always asserts it: 0.75 ms after the start, the start without RST after a 20 µs supply ramp reads within 0.07 to 0.11 % of a start from the operating point (`norst_error_pct`), and the displaced start at full supply within 0.12 to 0.25 % (`displaced_error_pct`), the largest at slow_cold. A slower ramp leaves the summing nodes further from their working point, and after a 100 µs ramp the reading at 0.75 ms misses the 0.5 % of the `startup_norst` row at slow_cold. RST at power-up is still required, and with it RSTN low while the supply ramps, because the logic's own state is unknown without it.
+The dc feedback conducts more the further its ends are apart, in either direction, so a channel that starts without RST, or with its summing nodes held at 0.49 V, also pulls itself back to its working point. The restart bench shows this with RST driven by a bench source, because naicap_ctrl always asserts it: 0.75 ms after the start, in the sign-off run named above, the start without RST after a 20 µs supply ramp reads within 0.07 to 0.11 % of a start from the operating point (`norst_error_pct`), and the displaced start at full supply within 0.12 to 0.25 % (`displaced_error_pct`), the largest at slow_cold. A slower ramp leaves the summing nodes further from their working point, and after a 100 µs ramp the reading at 0.75 ms misses the 0.5 % of the `startup_norst` row at slow_cold (a single ngspice deck outside the sign-off, with GAIN = 15, the OTA and feedback arrays extracted and the other cells on their schematics; the deck is not in the project). RST at power-up is still required, and with it RSTN low while the supply ramps, because the logic's own state is unknown without it.
 
 ### Overload
 
