@@ -124,18 +124,21 @@ for {set c -1} {$c <= $columns} {incr c} {
     }
 }
 
-# surround every active unit with VCM Metal5, a line in each gap 0.215 um from
+# surround every active unit with VCM Metal5, a line in each gap 0.24 um from
 # the plates and a full plate over every other site
+# The plates (2.34 x 2.35 um) and the lines are all wider than 0.39 um and run
+# side by side for 2.35 um, so their space is 0.24 um (M5.e), not 0.21 um:
+# 0.46 um lines in the 0.94 um column gaps, 0.45 um in the 0.93 um row gaps.
 # The lines cover the M4 tracks in the row gaps, where the strips above would
 # otherwise see each bit's track for its length and make the code steps uneven.
 set half [expr {0.5 * $pitch_x}]
 for {set c -1} {$c < $columns} {incr c} {
     set x [expr {[colx $c] + $half}]
-    rect m5 [expr {$x - 0.255}] $inn_bottom [expr {$x + 0.255}] $vcm_top
+    rect m5 [expr {$x - 0.23}] $inn_bottom [expr {$x + 0.23}] $vcm_top
 }
 for {set r -1} {$r < $rows} {incr r} {
     set y [expr {[rowy $r] + $half}]
-    rect m5 $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
+    rect m5 $left [expr {$y - 0.225}] $right [expr {$y + 0.225}]
 }
 for {set c -1} {$c <= $columns} {incr c} {
     for {set r -1} {$r <= $rows} {incr r} {
