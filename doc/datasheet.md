@@ -48,7 +48,7 @@ A write is the command bit and the ten code bits, 11 clocks in all. The rising e
 
 | Code | Effect |
 |---|---|
-| GAIN[4:0] | Cf = 115.2 fF + 2.36 fF × GAIN at tt (extracted array); the sensitivity goes as 1/Cf |
+| GAIN[4:0] | Cf = 115.3 fF + 2.36 fF × GAIN at tt (extracted array); the sensitivity goes as 1/Cf |
 | OSIGN, OFS[3:0] | OFS units of 2.3 fF, injected on INN (OSIGN = 0) or INP (OSIGN = 1) |
 | after RSTN | GAIN = 15, OSIGN = 0, OFS = 0, REFUSED = 0 |
 
@@ -83,76 +83,76 @@ RSTN sets RST and the reset codes at once, without a clock. Its release is passe
 The tables come from one sign-off run. The OTA and the feedback arrays are simulated from their extracted layouts (capacitance only) and the other cells from their schematics. naicap_ctrl runs in the channel, start-up and supply benches as its routed netlist, event-driven in Icarus inside ngspice, with the routed input and output cells in transistors. The model row compares the real-number model with the transistors. The logic and flow rows are judged once and stand in the tt column; the flow's slack is the worse of its slow and fast corners.
 
 <!-- corners: written by python3 -m naicap.report from a sign-off run -->
-From the sign-off run of commit 6777083 (signoff run signoff/naicap.toml by .ci/run in a clean clone with an empty HOME, 2026-12-21, every row met but the project row ota_gain_range, which stands in signoff/pending). Each cell gives the value, or the least and greatest value, over the points of the corner (supply, temperature and mismatch samples where the row has them).
+From the sign-off run of commit e0b9da4 (signoff run signoff/naicap.toml by .ci/run in a clean clone with an empty HOME, 2026-12-24, every row met but the project row ota_gain_range, which stands in signoff/pending). Each cell gives the value, or the least and greatest value, over the points of the corner (supply, temperature and mismatch samples where the row has them).
 
 | Row | Unit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| whole channel on transistors at mid trim codes, typical corner | mV/fF | 1.934 |  |  |
-| whole channel on transistors at mid trim codes, inside the gain trim range | mV/fF | 1.934 | 1.825 | 2.047 |
-| sensitivity after trim at 1.2 V and 27 C, codes held over supply and temperature | mV/fF | 1.981 to 2.004 | 1.976 to 2 | 1.997 to 2.019 |
-| residual offset after trim, sensor imbalance up to 30 fF either way | fF | 0.3151 to 0.3297 | 1.042 to 1.044 | 0.09495 to 0.1037 |
+| whole channel on transistors at mid trim codes, typical corner | mV/fF | 1.931 |  |  |
+| whole channel on transistors at mid trim codes, inside the gain trim range | mV/fF | 1.931 | 1.823 | 2.044 |
+| sensitivity after trim at 1.2 V and 27 C, codes held over supply and temperature | mV/fF | 1.979 to 2.002 | 1.974 to 1.998 | 1.995 to 2.017 |
+| residual offset after trim, sensor imbalance up to 30 fF either way | fF | 0.3153 to 0.3299 | 1.043 to 1.045 | 0.09547 to 0.1043 |
 | residual offset after trim in the mismatch run | fF | 0.34 to 1.247 |  |  |
-| nonlinearity over five static steps after trim, full scale 50 fF | % FS | 0.1456 to 0.3156 | 0.2354 to 0.4253 | 0.1308 to 0.3872 |
-| charge amplifier phase shift at the carrier fundamental | deg | 2.08 to 3.451 | 2.134 to 3.446 | 2.009 to 3.489 |
-| high-pass corner of the subthreshold dc feedback at 85 C | kHz | 1.629 | 1.533 | 1.823 |
-| input-referred noise at the carrier, an estimate from .noise | aF/rtHz | 0.197 to 0.2611 | 0.2077 to 0.274 | 0.1882 to 0.2503 |
-| input-referred noise at the carrier, stretch | aF/rtHz | 0.197 to 0.2611 | 0.2077 to 0.274 | 0.1882 to 0.2503 |
+| nonlinearity over five static steps after trim, full scale 50 fF | % FS | 0.146 to 0.3153 | 0.2354 to 0.4258 | 0.1309 to 0.3873 |
+| charge amplifier phase shift at the carrier fundamental | deg | 2.041 to 3.397 | 2.095 to 3.393 | 1.97 to 3.435 |
+| high-pass corner of the subthreshold dc feedback at 85 C | kHz | 1.628 | 1.532 | 1.821 |
+| input-referred noise at the carrier, an estimate from .noise | aF/rtHz | 0.1969 to 0.2611 | 0.2077 to 0.274 | 0.1882 to 0.2503 |
+| input-referred noise at the carrier, stretch | aF/rtHz | 0.1969 to 0.2611 | 0.2077 to 0.274 | 0.1882 to 0.2503 |
 | supply current in operation, typical corner | uA | 38.25 |  |  |
 | power in operation, typical corner | uW | 45.91 |  |  |
-| phase margin of the charge amplifier's differential loop | deg | 84.68 to 88.49 | 84.26 to 87.97 | 85.3 to 89.73 |
-| phase margin of the common-mode feedback loop | deg | 64.07 to 69.9 | 65.43 to 72.64 | 63.39 to 69.75 |
+| phase margin of the charge amplifier's differential loop | deg | 84.57 to 88.42 | 84.15 to 87.91 | 85.19 to 89.66 |
+| phase margin of the common-mode feedback loop | deg | 63.57 to 69.58 | 64.98 to 72.38 | 62.86 to 69.42 |
 | power-up to output within 1 mV of its final value | us | 220 | 270 | 180 |
-| real-number model against the transistors on sensitivity | % | 0.2599 | 0.5591 | 0.128 |
+| real-number model against the transistors on sensitivity | % | 0.2614 | 0.56 | 0.1259 |
 | self-checking logic bench failures |  | 0 |  |  |
 | unknown outputs after reset |  | 0 |  |  |
 | worst setup slack, slow and fast corners, 5% derate | ns | 3.779 |  |  |
 | worst hold slack, slow and fast corners, 5% derate | ns | 0.13 |  |  |
 | router violations after detailed routing |  | 0 |  |  |
 | return within 1 % of the +25 fF reading after a 100 us shock of +300 fF or -300 fF | us | 167.4 to 197.4 | 227.4 to 267.4 | 117.5 to 137.4 |
-| reading 0.75 ms after a supply ramp with reset never asserted, against a reset start | % | 0.07243 | 0.1081 | 0.09823 |
-| reading 0.75 ms after a start with both summing nodes at 0.49 V and reset never asserted, against a reset start | % | 0.1242 | 0.2517 | 0.1424 |
-| reading 0.6 ms after a supply ramp with RSTN released at 5 us and the phases held until 100 us, against a start from the operating point | % | 0.00763 | 0.1629 | 0.001405 |
+| reading 0.75 ms after a supply ramp with reset never asserted, against a reset start | % | 0.07305 | 0.109 | 0.09816 |
+| reading 0.75 ms after a start with both summing nodes at 0.49 V and reset never asserted, against a reset start | % | 0.1281 | 0.2538 | 0.1378 |
+| reading 0.6 ms after a supply ramp with RSTN released at 5 us and the phases held until 100 us, against a start from the operating point | % | 0.007927 | 0.1628 | 0.001722 |
 | RST held from power-up until PHI1 has run 4 carrier periods, with RSTN released before the supply and PHI1 run | us | 50.02 | 50.02 | 50 |
-| channel input-referred noise from 100 Hz to 1 kHz, an estimate from .noise: the amplifier's at the carrier through the chopper's blank, and the low-pass's and followers' | aF/rtHz | 0.3033 to 0.3706 | 0.3349 to 0.4038 | 0.2741 to 0.341 |
+| channel input-referred noise from 100 Hz to 1 kHz, an estimate from .noise: the amplifier's at the carrier through the chopper's blank, and the low-pass's and followers' | aF/rtHz | 0.3034 to 0.3708 | 0.335 to 0.4039 | 0.2743 to 0.3411 |
 | routed naicap_ctrl in ngspice: reset state, one frame loaded, RST four PHI1 periods after the copy, and the codes read back through SDO |  | 0 | 0 | 0 |
-| real-number model against the transistors on sensitivity at GAIN = 0 and 31, in the session of the mid code | % | 0.644 | 0.08578 | 0.4654 |
+| real-number model against the transistors on sensitivity at GAIN = 0 and 31, in the session of the mid code | % | 0.6372 | 0.08111 | 0.4572 |
 | OTA open-loop gain with an output at 0.65 V and at 0.83 V, the ends of the range that the linearity bench sees at slow_cold | dB |  | 54.16 to 67.84 |  |
 <!-- end of corners -->
 
 <!-- results: written by python3 -m naicap.report from a sign-off run -->
-From the sign-off run of commit 6777083 (signoff run signoff/naicap.toml by .ci/run in a clean clone with an empty HOME, 2026-12-21, every row met but the project row ota_gain_range, which stands in signoff/pending), with the OTA and the feedback arrays extracted from their layouts (capacitance only) and the other cells on their schematics. signoff calls a row met on the schematic while any cell of its bench is one.
+From the sign-off run of commit e0b9da4 (signoff run signoff/naicap.toml by .ci/run in a clean clone with an empty HOME, 2026-12-24, every row met but the project row ota_gain_range, which stands in signoff/pending), with the OTA and the feedback arrays extracted from their layouts (capacitance only) and the other cells on their schematics. signoff calls a row met on the schematic while any cell of its bench is one.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole channel on transistors at mid trim codes, typical corner | at least 1.8, at most 2.2 | 1.9335 | mV/fF | tt | 1.9335 | 1.9335 | met on the schematic |
-| whole channel on transistors at mid trim codes, inside the gain trim range | at least 1.6, at most 2.4 | 1.8246 | mV/fF | slow_cold | 1.8246 | 2.0465 | met on the schematic |
-| sensitivity after trim at 1.2 V and 27 C, codes held over supply and temperature | at least 1.94, at most 2.06 | 1.9762 | mV/fF | slow_cold temp=85 vdd=1.08 | 1.9762 | 2.0191 | met on the schematic |
-| residual offset after trim, sensor imbalance up to 30 fF either way | at most 2 | 1.0442 | fF | slow_cold temp=85 vdd=1.32 | 0.094955 | 1.0442 | met on the schematic |
-| residual offset after trim in the mismatch run | at most 2 | 1.2471 | fF | tt temp=-20 vdd=1.32 sample 8 | 0.33997 | 1.2471 | met on the schematic |
-| nonlinearity over five static steps after trim, full scale 50 fF | at most 0.5 | 0.42525 | % FS | slow_cold temp=-20 | 0.13076 | 0.42525 | met on the schematic |
-| charge amplifier phase shift at the carrier fundamental | at most 5 | 3.4887 | deg | fast_hot temp=85 | 2.0093 | 3.4887 | met on the schematic |
-| high-pass corner of the subthreshold dc feedback at 85 C | at most 8.7 | 1.823 | kHz | fast_hot temp=85 | 1.5334 | 1.823 | met on the schematic |
-| input-referred noise at the carrier, an estimate from .noise | at most 1 | 0.27403 | aF/rtHz | slow_cold temp=85 | 0.18821 | 0.27403 | met on the schematic |
-| input-referred noise at the carrier, stretch | at most 0.5 | 0.27403 | aF/rtHz | slow_cold temp=85 | 0.18821 | 0.27403 | met on the schematic (stretch) |
+| whole channel on transistors at mid trim codes, typical corner | at least 1.8, at most 2.2 | 1.9313 | mV/fF | tt | 1.9313 | 1.9313 | met on the schematic |
+| whole channel on transistors at mid trim codes, inside the gain trim range | at least 1.6, at most 2.4 | 1.8228 | mV/fF | slow_cold | 1.8228 | 2.044 | met on the schematic |
+| sensitivity after trim at 1.2 V and 27 C, codes held over supply and temperature | at least 1.94, at most 2.06 | 1.9742 | mV/fF | slow_cold temp=85 vdd=1.08 | 1.9742 | 2.0168 | met on the schematic |
+| residual offset after trim, sensor imbalance up to 30 fF either way | at most 2 | 1.0453 | fF | slow_cold temp=85 vdd=1.32 | 0.095471 | 1.0453 | met on the schematic |
+| residual offset after trim in the mismatch run | at most 2 | 1.2472 | fF | tt temp=-20 vdd=1.32 sample 8 | 0.33996 | 1.2472 | met on the schematic |
+| nonlinearity over five static steps after trim, full scale 50 fF | at most 0.5 | 0.4258 | % FS | slow_cold temp=-20 | 0.1309 | 0.4258 | met on the schematic |
+| charge amplifier phase shift at the carrier fundamental | at most 5 | 3.4346 | deg | fast_hot temp=85 | 1.9696 | 3.4346 | met on the schematic |
+| high-pass corner of the subthreshold dc feedback at 85 C | at most 8.7 | 1.8214 | kHz | fast_hot temp=85 | 1.5323 | 1.8214 | met on the schematic |
+| input-referred noise at the carrier, an estimate from .noise | at most 1 | 0.27398 | aF/rtHz | slow_cold temp=85 | 0.1882 | 0.27398 | met on the schematic |
+| input-referred noise at the carrier, stretch | at most 0.5 | 0.27398 | aF/rtHz | slow_cold temp=85 | 0.1882 | 0.27398 | met on the schematic (stretch) |
 | supply current in operation, typical corner | at most 60 | 38.255 | uA | tt | 38.255 | 38.255 | met on the schematic |
 | power in operation, typical corner | at most 75 | 45.906 | uW | tt | 45.906 | 45.906 | met on the schematic |
-| phase margin of the charge amplifier's differential loop | at least 60 | 84.26 | deg | slow_cold temp=-20 | 84.26 | 89.728 | met on the schematic |
-| phase margin of the common-mode feedback loop | at least 45 | 63.387 | deg | fast_hot temp=-20 | 63.387 | 72.636 | met on the schematic |
+| phase margin of the charge amplifier's differential loop | at least 60 | 84.154 | deg | slow_cold temp=-20 | 84.154 | 89.658 | met on the schematic |
+| phase margin of the common-mode feedback loop | at least 45 | 62.864 | deg | fast_hot temp=-20 | 62.864 | 72.384 | met on the schematic |
 | power-up to output within 1 mV of its final value | at most 1000 | 270 | us | slow_cold | 180 | 270 | met on the schematic |
-| real-number model against the transistors on sensitivity | at most 2 | 0.55911 | % | slow_cold | 0.12797 | 0.55911 | met on the schematic |
+| real-number model against the transistors on sensitivity | at most 2 | 0.56002 | % | slow_cold | 0.12587 | 0.56002 | met on the schematic |
 | self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 | 3.779 | ns | tt | 3.779 | 3.779 | met |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.13 | ns | tt | 0.13 | 0.13 | met |
 | router violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | return within 1 % of the +25 fF reading after a 100 us shock of +300 fF or -300 fF | at most 300 | 267.45 | us | slow_cold temp=-20 | 117.45 | 267.45 | met on the schematic |
-| reading 0.75 ms after a supply ramp with reset never asserted, against a reset start | at most 0.5 | 0.10812 | % | slow_cold | 0.072429 | 0.10812 | met on the schematic |
-| reading 0.75 ms after a start with both summing nodes at 0.49 V and reset never asserted, against a reset start | at most 0.5 | 0.25175 | % | slow_cold | 0.12415 | 0.25175 | met on the schematic |
-| reading 0.6 ms after a supply ramp with RSTN released at 5 us and the phases held until 100 us, against a start from the operating point | at most 0.5 | 0.16293 | % | slow_cold | 0.0014051 | 0.16293 | met on the schematic |
+| reading 0.75 ms after a supply ramp with reset never asserted, against a reset start | at most 0.5 | 0.10903 | % | slow_cold | 0.073054 | 0.10903 | met on the schematic |
+| reading 0.75 ms after a start with both summing nodes at 0.49 V and reset never asserted, against a reset start | at most 0.5 | 0.25381 | % | slow_cold | 0.12808 | 0.25381 | met on the schematic |
+| reading 0.6 ms after a supply ramp with RSTN released at 5 us and the phases held until 100 us, against a start from the operating point | at most 0.5 | 0.16281 | % | slow_cold | 0.0017218 | 0.16281 | met on the schematic |
 | RST held from power-up until PHI1 has run 4 carrier periods, with RSTN released before the supply and PHI1 run | at least 40 | 50.005 | us | fast_hot | 50.005 | 50.016 | met on the schematic |
-| channel input-referred noise from 100 Hz to 1 kHz, an estimate from .noise: the amplifier's at the carrier through the chopper's blank, and the low-pass's and followers' | at most 0.5 | 0.40379 | aF/rtHz | slow_cold temp=85 | 0.27412 | 0.40379 | met on the schematic |
+| channel input-referred noise from 100 Hz to 1 kHz, an estimate from .noise: the amplifier's at the carrier through the chopper's blank, and the low-pass's and followers' | at most 0.5 | 0.4039 | aF/rtHz | slow_cold temp=85 | 0.27426 | 0.4039 | met on the schematic |
 | routed naicap_ctrl in ngspice: reset state, one frame loaded, RST four PHI1 periods after the copy, and the codes read back through SDO | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| real-number model against the transistors on sensitivity at GAIN = 0 and 31, in the session of the mid code | at most 2 | 0.64397 | % | tt | 0.085784 | 0.64397 | met on the schematic |
+| real-number model against the transistors on sensitivity at GAIN = 0 and 31, in the session of the mid code | at most 2 | 0.63715 | % | tt | 0.081106 | 0.63715 | met on the schematic |
 | OTA open-loop gain with an output at 0.65 V and at 0.83 V, the ends of the range that the linearity bench sees at slow_cold | at least 72 | 54.159 | dB | slow_cold temp=85 | 54.159 | 67.836 | missed |
 <!-- end of results -->
 
@@ -160,10 +160,10 @@ From the sign-off run of commit 6777083 (signoff run signoff/naicap.toml by .ci/
 
 The channel's input-referred noise at baseband, from 100 Hz to 1 kHz, is the row `channel_noise` in the tables above. It is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient, and `.noise` cannot run the chopper. The noise bench (`benches/channel_noise.sp`) adds two parts in quadrature:
 
-- The amplifier's noise at the carrier. `.noise` runs with PHI1 held high at the carrier's odd harmonics up to 4.9 MHz, and each is weighted by the chopper's waveform, which is closed for 78.8 % of each period because of the 1 µs blank after each carrier edge. For white noise that would raise the density by 1/√0.788 = 1.126, and with the amplifier's closed-loop pole it comes to 1.100 to 1.102 in the sign-off run named above. Square-wave demodulation alone passes white noise with a factor of exactly 1, so the factor is the blank's, not the chopper's folding.
+- The amplifier's noise at the carrier. `.noise` runs with PHI1 held high at the carrier's odd harmonics up to 4.9 MHz, and each is weighted by the chopper's waveform, which is closed for 78.8 % of each period because of the 1 µs blank after each carrier edge. For white noise that would raise the density by 1/√0.788 = 1.126, and with the amplifier's closed-loop pole it comes to 1.100 to 1.103 in the sign-off run named above. Square-wave demodulation alone passes white noise with a factor of exactly 1, so the factor is the blank's, not the chopper's folding.
 - The low-pass's resistors and followers at baseband, behind a closed chopper, with R1's share raised by the blank, in which no current flows in it.
 
-Both parts are referred to the input through the amplifier's ac sensitivity times the low-pass gain, which lies below the channel bench's sensitivity at the same corner (1.81 against 1.82 mV/fF at slow_cold −20 °C, 1.89 against 2.05 mV/fF at fast_hot 85 °C, in the sign-off run named above), so the estimate errs high. The locked noise rows (`noise`, `noise_stretch`) judge the amplifier alone at the carrier, as the differential output noise density at 100 kHz divided by the amplifier's own sensitivity in the same bench (0.3 V ac carrier, 10 fF).
+Both parts are referred to the input through the amplifier's ac sensitivity times the low-pass gain, which lies below the channel bench's sensitivity at the same corner (1.81 against 1.82 mV/fF at slow_cold −20 °C, 1.88 against 2.04 mV/fF at fast_hot 85 °C, in the sign-off run named above), so the estimate errs high. The locked noise rows (`noise`, `noise_stretch`) judge the amplifier alone at the carrier, as the differential output noise density at 100 kHz divided by the amplifier's own sensitivity in the same bench (0.3 V ac carrier, 10 fF).
 
 The model's 100 ms records check the estimate. With four fixed pairs of seeds, the whole model reads within 0.97 to 1.02 of the estimate at the three corners, and the four seeds of one corner scatter with a standard deviation of about 6 % of their mean (the records under Real-number model). One seed alone therefore says a figure only to within several per cent.
 
@@ -208,7 +208,7 @@ The trim runs at 1.2 V and 27 °C with the die's own sensor, and the codes are t
 3. If that sensitivity predicts another code, the other code is read too, and so is the neighbour when the prediction lies within 0.02 code of half-way. The code nearest 2 mV/fF is kept.
 4. OSIGN and OFS cancel the offset left at the chosen gain in measured LSBs. A code beyond 15 (offset) or outside 0 to 31 (gain) is clamped, and the trim bench prints `gain_clamped` and `offset_clamped` as figures.
 
-The trim bench trims two dies in one run, with +30 fF and −30 fF of sensor imbalance. The mid-code step of step 1 goes from +30 fF to −30 fF, so it also reads the second die at rest, and that die's offset code comes from this reading and the LSB of step 2. The later steps go from +30 to +50 fF with the offset cancelled, where the channel's even-order nonlinearity makes the sensitivity about 0.5 % higher than over the step between the dies, so the prediction of step 1 is scaled by 1.005. This only aims the first code to read. Both dies' codes are then read at the point's supply and temperature. In the sign-off run named above a trim point simulated 1.02 to 1.26 ms of the channel (`transient_ms`), and 40 of the 44 points read a single gain code; the four points of fast_hot read a second one.
+The trim bench trims two dies in one run, with +30 fF and −30 fF of sensor imbalance. The mid-code step of step 1 goes from +30 fF to −30 fF, so it also reads the second die at rest, and that die's offset code comes from this reading and the LSB of step 2. The later steps go from +30 to +50 fF with the offset cancelled, where the channel's even-order nonlinearity makes the sensitivity about 0.5 % higher than over the step between the dies, so the prediction of step 1 is scaled by 1.005. This only aims the first code to read. Both dies' codes are then read at the point's supply and temperature. In the sign-off run named above a trim point simulated 0.96 to 1.25 ms of the channel (`transient_ms`), and each of the 44 points read a single gain code.
 
 Readings of 400 µs each (`make settle`) put the trim bench's readings within 0.08 % of their steps, its held sensitivity within 0.18 % and its offsets within 0.04 fF at slow_cold, 1.08 V and −20 °C, before the arrays were drawn. With the drawn core at tt (`signoff sim benches/long.toml settle --corner tt`, trim of commit 91ee54b) they were within 0.15 % of their steps, the held sensitivity within 0.15 % and the offsets within 0.02 fF.
 
@@ -231,9 +231,9 @@ One die, sample 28, has its gain within 0.04 code of half-way between codes 12 a
 
 Hold RSTN low while the supply ramps. naicap_ctrl then holds RST high, with the codes at their reset values, until RSTN has been released and PHI1 has run for 6 periods, two through the synchroniser and four more. The start-up bench ramps the supply from 0 V in 20 µs with 25 fF of imbalance and releases RSTN at 50 µs. The output then settles within 1 mV of its final value in the time that the bench reports (`settle_us`), 180 to 270 µs in the sign-off run named above, counted from the start of the ramp.
 
-The bench also releases RSTN at 5 µs, while the supply ramps, and holds the phases low until 100 µs. At every corner RST then stays high until 50 µs after the phases start (`early_rst_release_us`), two periods through the synchroniser and four more, and 0.6 ms after the start the reading is within 0.001 to 0.16 % of a start from the operating point (`early_error_pct`). CSN rising with the supply is refused as a frame without SCLK edges, so it restarts no RST, and it sets REFUSED if RSTN was released first.
+The bench also releases RSTN at 5 µs, while the supply ramps, and holds the phases low until 100 µs. At every corner RST then stays high until 50 µs after the phases start (`early_rst_release_us`), two periods through the synchroniser and four more, and 0.6 ms after the start the reading is within 0.002 to 0.16 % of a start from the operating point (`early_error_pct`). CSN rising with the supply is refused as a frame without SCLK edges, so it restarts no RST, and it sets REFUSED if RSTN was released first.
 
-The dc feedback conducts more the further its ends are apart, in either direction, so a channel that starts without RST, or with its summing nodes held at 0.49 V, also pulls itself back to its working point. The restart bench shows this with RST driven by a bench source, because naicap_ctrl always asserts it: 0.75 ms after the start, in the sign-off run named above, the start without RST after a 20 µs supply ramp reads within 0.07 to 0.11 % of a start from the operating point (`norst_error_pct`), and the displaced start at full supply within 0.12 to 0.25 % (`displaced_error_pct`), the largest at slow_cold. A slower ramp leaves the summing nodes further from their working point, and after a 100 µs ramp the reading at 0.75 ms misses the 0.5 % of the `startup_norst` row at slow_cold (a single ngspice deck outside the sign-off, with GAIN = 15, the OTA and feedback arrays extracted and the other cells on their schematics; the deck is not in the project). RST at power-up is still required, and with it RSTN low while the supply ramps, because the logic's own state is unknown without it.
+The dc feedback conducts more the further its ends are apart, in either direction, so a channel that starts without RST, or with its summing nodes held at 0.49 V, also pulls itself back to its working point. The restart bench shows this with RST driven by a bench source, because naicap_ctrl always asserts it: 0.75 ms after the start, in the sign-off run named above, the start without RST after a 20 µs supply ramp reads within 0.07 to 0.11 % of a start from the operating point (`norst_error_pct`), and the displaced start at full supply within 0.13 to 0.25 % (`displaced_error_pct`), the largest at slow_cold. A slower ramp leaves the summing nodes further from their working point, and after a 100 µs ramp the reading at 0.75 ms misses the 0.5 % of the `startup_norst` row at slow_cold (a single ngspice deck outside the sign-off, with GAIN = 15, the OTA and feedback arrays extracted and the other cells on their schematics; the deck is not in the project). RST at power-up is still required, and with it RSTN low while the supply ramps, because the logic's own state is unknown without it.
 
 ### Overload
 
@@ -281,9 +281,9 @@ The OTA and both sides' feedback arrays are drawn by the Magic scripts `layout/n
 | Cell | Area | Matching | Extracted figures |
 |---|---|---|---|
 | naicap_ota | 19630 µm² | input pair common-centroid over two rows (M1 M2 M2 M1 over M2 M1 M1 M2) with dummies at the ends, CMFB sense devices with dummies at both ends, output sinks, CMFB tails and NMOS output cascodes as single-finger units interleaved ABBA between dummies, folding PMOS single fingers interleaved with dummies, a guard ring around every row | open-loop gain 79.3 dB at tt, 74.7 dB at slow_cold, 80.3 dB at fast_hot |
-| naicap_cfarray | 7415 µm² | 18 columns of 10 units, P × 4, dummy, N × 8, dummy, P × 4, every bit point-symmetric about the centre but bit 0, whose N unit sits at column 5 so that both sides' fixed units have their centroids 0.04 columns apart (8.61 and 8.57), a VCM Metal5 grid around every unit, a VCM TopMetal1 column between the sides, a substrate ring | Cf(0) 115.2 fF and Cf(15) 150.7 fF at tt, mean step 2.36 fF |
+| naicap_cfarray | 7415 µm² | 18 columns of 10 units, P × 4, dummy, N × 8, dummy, P × 4, every bit point-symmetric about the centre but bit 0, whose N unit sits at column 5 so that both sides' fixed units have their centroids 0.04 columns apart (8.61 and 8.57), a VCM Metal5 grid around every unit, a VCM TopMetal1 column between the sides, a substrate ring | Cf(0) 115.3 fF and Cf(15) 150.8 fF at tt, mean step 2.36 fF |
 
-The areas and gains come from those two sign-off runs in the clean-clone run of commit 6777083. The drawn unit of the array carries about 0.21 fF of its own TopMetal1 over its bottom plate, which is why 49 fixed units give the planned Cf. The array's VCM grid puts about 130 to 150 fF from each output to VCM.
+The areas and extracted figures come from those two sign-off runs in the clean-clone run of commit e0b9da4. The drawn unit of the array carries about 0.21 fF of its own TopMetal1 over its bottom plate, which is why 49 fixed units give the planned Cf. The array's VCM grid puts about 120 to 140 fF from each output to VCM (118 and 137 fF in the array's extracted netlist of that run).
 
 ![Layout of the OTA](naicap_ota_layout.png)
 
