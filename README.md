@@ -17,7 +17,7 @@ naicap is an always-on readout channel for a capacitive MEMS accelerometer, buil
              IBIAS 1 uA -> naicap_bias -> OTA, dc feedback, low-pass     VCM 0.75 V -> CMFB
 ```
 
-The charge amplifier's feedback capacitor (Cf = 115.3 fF + 2.36 fF × GAIN at tt, extracted) sets the gain, and MOSFETs in deep subthreshold across it hold its dc point. Their gates are biased by a replica from the bias current, referred to the soft minimum of the two ends, so the feedback conducts alike in both directions and the channel recovers from an overload in a few hundred microseconds. A 1 pF capacitor from the inverted carrier to each input cancels the carrier's common mode. The chopper demodulates the 100 kHz square wave, and a 10 kHz Sallen-Key low-pass leaves the dc level. The control logic naicap_ctrl (`rtl/naicap_ctrl.sv`) takes the codes as an 11-bit serial write frame that begins with a command bit, refuses a write of any other length with a flag, reads the codes in use and the flag back on SDO, carries the codes into the chopper clock's domain, and holds the channel's reset from power-up and for 4 carrier periods after each new write. The datasheet in `doc/datasheet.md` has the pins, conditions, serial timing and block details.
+The charge amplifier's feedback capacitor (Cf = 115.3 fF + 2.36 fF × GAIN at tt, extracted, in the naicap_cfarray sign-off of the clean-clone run named below) sets the gain, and MOSFETs in deep subthreshold across it hold its dc point. Their gates are biased by a replica from the bias current, referred to the soft minimum of the two ends, so the feedback conducts alike in both directions and the channel recovers from an overload in a few hundred microseconds. A 1 pF capacitor from the inverted carrier to each input cancels the carrier's common mode. The chopper demodulates the 100 kHz square wave, and a 10 kHz Sallen-Key low-pass leaves the dc level. The control logic naicap_ctrl (`rtl/naicap_ctrl.sv`) takes the codes as an 11-bit serial write frame that begins with a command bit, refuses a write of any other length with a flag, reads the codes in use and the flag back on SDO, carries the codes into the chopper clock's domain, and holds the channel's reset from power-up and for 4 carrier periods after each new write. The datasheet in `doc/datasheet.md` has the pins, conditions, serial timing and block details.
 
 The noise figure is an estimate from `.noise`, because ngspice cannot run the chopper in a noise analysis: the amplifier's noise at the carrier, raised by 1.100 to 1.103 in the sign-off run named below because the 1 µs blank after each carrier edge leaves the chopper closed for 78.8 % of each period, and the low-pass's noise at baseband, in quadrature (`benches/channel_noise.sp`). The model's 100 ms records over four fixed pairs of seeds agree with it within 0.97 to 1.02, and the seeds of one corner scatter by about 6 % (standard deviation, `make model-noise` on commit e8e1470, parameters from block runs with the OTA and arrays extracted). Supply ripple at the carrier in phase with CAR moves the reading by −5.8 aF per mV, dips at the phase edges by −2.1 aF per mV, and ripple at 1 kHz appears at 0.50 aF per mV (`make psrr` at tt on commit 6777083, OTA and arrays extracted, the other cells on their schematics). The serial interface takes an 11-clock write that begins with a command bit, refuses any other length with a flag, and reads the codes in use back on SDO in a 12-clock read, at up to 10 MHz; the datasheet gives its complete timing.
 

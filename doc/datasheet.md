@@ -48,7 +48,7 @@ A write is the command bit and the ten code bits, 11 clocks in all. The rising e
 
 | Code | Effect |
 |---|---|
-| GAIN[4:0] | Cf = 115.3 fF + 2.36 fF × GAIN at tt (extracted array); the sensitivity goes as 1/Cf |
+| GAIN[4:0] | Cf = 115.3 fF + 2.36 fF × GAIN at tt (extracted array, naicap_cfarray sign-off in the clean-clone run of commit e0b9da4); the sensitivity goes as 1/Cf |
 | OSIGN, OFS[3:0] | OFS units of 2.3 fF, injected on INN (OSIGN = 0) or INP (OSIGN = 1) |
 | after RSTN | GAIN = 15, OSIGN = 0, OFS = 0, REFUSED = 0 |
 
@@ -283,7 +283,7 @@ The OTA and both sides' feedback arrays are drawn by the Magic scripts `layout/n
 | naicap_ota | 19630 µm² | input pair common-centroid over two rows (M1 M2 M2 M1 over M2 M1 M1 M2) with dummies at the ends, CMFB sense devices with dummies at both ends, output sinks, CMFB tails and NMOS output cascodes as single-finger units interleaved ABBA between dummies, folding PMOS single fingers interleaved with dummies, a guard ring around every row | open-loop gain 79.3 dB at tt, 74.7 dB at slow_cold, 80.3 dB at fast_hot |
 | naicap_cfarray | 7415 µm² | 18 columns of 10 units, P × 4, dummy, N × 8, dummy, P × 4, every bit point-symmetric about the centre but bit 0, whose N unit sits at column 5 so that both sides' fixed units have their centroids 0.04 columns apart (8.61 and 8.57), a VCM Metal5 grid around every unit, a VCM TopMetal1 column between the sides, a substrate ring | Cf(0) 115.3 fF and Cf(15) 150.8 fF at tt, mean step 2.36 fF |
 
-The areas and extracted figures come from those two sign-off runs in the clean-clone run of commit e0b9da4. The drawn unit of the array carries about 0.21 fF of its own TopMetal1 over its bottom plate, which is why 49 fixed units give the planned Cf. The array's VCM grid puts about 120 to 140 fF from each output to VCM (118 and 137 fF in the array's extracted netlist of that run).
+The areas and extracted figures come from those two sign-off runs in the clean-clone run of commit e0b9da4. The drawn unit of the array carries about 0.21 fF of its own TopMetal1 over its bottom plate, which is why 49 fixed units give the planned Cf. The array's VCM grid puts 118 fF from OUTP and 137 fF from OUTN to VCM, in the array's extracted netlist of that run.
 
 ![Layout of the OTA](naicap_ota_layout.png)
 

@@ -100,7 +100,7 @@ Each entry is a failure met while designing the channel, with its cause and the 
 
 **Generator devices failing the kit's deck.** With guard rings and gate contacts on one side, the switch transistors broke pSD.i/j, Metal2 spacing and the Metal1 and Metal2 minimum areas. `set_y_to_guard 0.6`, `gate_to_polycont 0.4` and pads drawn by the script fixed them.
 
-**Cf 15 % high when extracted.** TopMetal1 over each unit must be at least 1.64 µm wide, so it lies over the unit's Metal5 ring (about 0.29 fF a unit), and dummy units with both plates on the summing node added about 0.33 fF to each unit beside them. The channel read 1.73 mV/fF at mid code. The dummies are now on VCM behind a VCM Metal5 grid, and the fixed units went from 55 to 49 a side to take up the 0.21 fF that each unit still carries. Extracted Cf(15) is 150.8 fF at tt.
+**Cf 15 % high when extracted.** TopMetal1 over each unit must be at least 1.64 µm wide, so it lies over the unit's Metal5 ring (about 0.29 fF a unit), and dummy units with both plates on the summing node added about 0.33 fF to each unit beside them. The channel read 1.73 mV/fF at mid code. The dummies are now on VCM behind a VCM Metal5 grid, and the fixed units went from 55 to 49 a side to take up the 0.21 fF that each unit still carries. Extracted Cf(15) is 150.8 fF at tt (naicap_cfarray sign-off of commit e0b9da4).
 
 **Uneven code steps (1.07 to 3.37 fF).** Bit tracks passed under summing-node metal at the bottom dummies and the strip ends. With the VCM grid and VCM plates under every strip and bar, the steps lie within 0.08 LSB.
 
